@@ -1,0 +1,20 @@
+* medtrimfilter top level: core, bias distributor, trim DACs and the integrating capacitors
+
+.subckt medtrimfilter vdd vss iref iin iout r0 r1 r2 r3 r4 r5 g0 g1 g2 g3 s0 s1 s2 s3 s4 s5
+xbias vdd vss iref ibdac iref_rx iref_ofs iba ibb vag vagq bias_dist
+xrx vdd vss iref_rx ibdac r0 r1 r2 r3 r4 r5 rx_dac
+xofs vdd vss iref_ofs iout s0 s1 s2 s3 s4 s5 ofs_dac
+xcore vdd vss iba ibb vag vagq iin m iout g0 g1 g2 g3 core
+
+* C1 = 4 C2 from identical 100u x 100u units (15 pF each), so Q = 2 rests on a unit count.
+* The units were sized from the simulated Rx of cccii at tt, 106 kOhm at 0.5 uA.
+xc1a iin vss cap_cmim w=100u l=100u
+xc1b iin vss cap_cmim w=100u l=100u
+xc1c iin vss cap_cmim w=100u l=100u
+xc1d iin vss cap_cmim w=100u l=100u
+xc2 mc vss cap_cmim w=100u l=100u
+
+* The Z mirrors lag by about 2 degrees each at 50 kHz, which raised Q by 8%.
+* 10 kOhm in series with C2 puts a zero at 1 MHz that returns that phase.
+xrz m mc vss rppd w=1u l=38u b=0
+.ends medtrimfilter

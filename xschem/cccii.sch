@@ -1,0 +1,179 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Typed out by xschem/cccii.py: edit that file, not this one.} -400 -260 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -200 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -400 -170 0 0 {name=p1 lab=vss}
+C {iopin.sym} -400 -140 0 0 {name=p2 lab=ib}
+C {iopin.sym} -400 -110 0 0 {name=p3 lab=y}
+C {iopin.sym} -400 -80 0 0 {name=p4 lab=x}
+C {iopin.sym} -400 -50 0 0 {name=p5 lab=z}
+C {iopin.sym} -400 -20 0 0 {name=p6 lab=mp}
+C {iopin.sym} -400 10 0 0 {name=p7 lab=mn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=12u l=5u}
+N 20 -30 40 -30 {lab=ib}
+C {lab_pin.sym} 40 -30 0 0 {name=l0 lab=ib}
+N -20 0 -40 0 {lab=ib}
+C {lab_pin.sym} -40 0 0 1 {name=l1 lab=ib}
+N 20 30 40 30 {lab=vss}
+C {lab_pin.sym} 40 30 0 0 {name=l2 lab=vss}
+N 20 0 40 0 {lab=vss}
+C {lab_pin.sym} 40 0 0 0 {name=l3 lab=vss}
+T {Ib diode, matched to MB1 and MB2} 110 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MB1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=12u l=5u}
+N 20 110 40 110 {lab=gp}
+C {lab_pin.sym} 40 110 0 0 {name=l4 lab=gp}
+N -20 140 -40 140 {lab=ib}
+C {lab_pin.sym} -40 140 0 1 {name=l5 lab=ib}
+N 20 170 40 170 {lab=vss}
+C {lab_pin.sym} 40 170 0 0 {name=l6 lab=vss}
+N 20 140 40 140 {lab=vss}
+C {lab_pin.sym} 40 140 0 0 {name=l7 lab=vss}
+T {Ib sink, Vdsat near 0.1 V at 1 uA for the Y window} 110 120 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=MB2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=12u l=5u}
+N 20 250 40 250 {lab=pb}
+C {lab_pin.sym} 40 250 0 0 {name=l8 lab=pb}
+N -20 280 -40 280 {lab=ib}
+C {lab_pin.sym} -40 280 0 1 {name=l9 lab=ib}
+N 20 310 40 310 {lab=vss}
+C {lab_pin.sym} 40 310 0 0 {name=l10 lab=vss}
+N 20 280 40 280 {lab=vss}
+C {lab_pin.sym} 40 280 0 0 {name=l11 lab=vss}
+T {feeds the PMOS Ib reference} 110 260 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 420 0 0 {name=MB3 model=sg13_hv_pmos spiceprefix=X ng=2 m=1 w=28u l=5u}
+N 20 450 40 450 {lab=pb}
+C {lab_pin.sym} 40 450 0 0 {name=l12 lab=pb}
+N -20 420 -40 420 {lab=pb}
+C {lab_pin.sym} -40 420 0 1 {name=l13 lab=pb}
+N 20 390 40 390 {lab=vdd}
+C {lab_pin.sym} 40 390 0 0 {name=l14 lab=vdd}
+N 20 420 40 420 {lab=vdd}
+C {lab_pin.sym} 40 420 0 0 {name=l15 lab=vdd}
+T {PMOS Ib diode} 110 400 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MB4 model=sg13_hv_pmos spiceprefix=X ng=2 m=1 w=28u l=5u}
+N 20 590 40 590 {lab=gn}
+C {lab_pin.sym} 40 590 0 0 {name=l16 lab=gn}
+N -20 560 -40 560 {lab=pb}
+C {lab_pin.sym} -40 560 0 1 {name=l17 lab=pb}
+N 20 530 40 530 {lab=vdd}
+C {lab_pin.sym} 40 530 0 0 {name=l18 lab=vdd}
+N 20 560 40 560 {lab=vdd}
+C {lab_pin.sym} 40 560 0 0 {name=l19 lab=vdd}
+T {plain Ib source, no cascode: drives a 1/gm node, Vdsat near 0.1 V} 110 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1.5u l=7u}
+N 20 670 40 670 {lab=gn}
+C {lab_pin.sym} 40 670 0 0 {name=l20 lab=gn}
+N -20 700 -40 700 {lab=gn}
+C {lab_pin.sym} -40 700 0 1 {name=l21 lab=gn}
+N 20 730 40 730 {lab=y}
+C {lab_pin.sym} 40 730 0 0 {name=l22 lab=y}
+N 20 700 40 700 {lab=vss}
+C {lab_pin.sym} 40 700 0 0 {name=l23 lab=vss}
+T {Vov 0.25 V at 0.5 uA: Y window at the top code} 110 680 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 840 0 0 {name=M2 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=7.35u l=7u}
+N 20 870 40 870 {lab=gp}
+C {lab_pin.sym} 40 870 0 0 {name=l24 lab=gp}
+N -20 840 -40 840 {lab=gp}
+C {lab_pin.sym} -40 840 0 1 {name=l25 lab=gp}
+N 20 810 40 810 {lab=y}
+C {lab_pin.sym} 40 810 0 0 {name=l26 lab=y}
+N 20 840 40 840 {lab=y}
+C {lab_pin.sym} 40 840 0 0 {name=l27 lab=y}
+T {well on source; 4.9 times M1 gives gm_p = n gm_n} 110 820 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 980 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1.5u l=7u}
+N 20 950 40 950 {lab=mp}
+C {lab_pin.sym} 40 950 0 0 {name=l28 lab=mp}
+N -20 980 -40 980 {lab=gn}
+C {lab_pin.sym} -40 980 0 1 {name=l29 lab=gn}
+N 20 1010 40 1010 {lab=x}
+C {lab_pin.sym} 40 1010 0 0 {name=l30 lab=x}
+N 20 980 40 980 {lab=vss}
+C {lab_pin.sym} 40 980 0 0 {name=l31 lab=vss}
+T {equal to M1, so Iq = Ib} 110 960 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=M4 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=7.35u l=7u}
+N 540 30 560 30 {lab=mn}
+C {lab_pin.sym} 560 30 0 0 {name=l32 lab=mn}
+N 500 0 480 0 {lab=gp}
+C {lab_pin.sym} 480 0 0 1 {name=l33 lab=gp}
+N 540 -30 560 -30 {lab=x}
+C {lab_pin.sym} 560 -30 0 0 {name=l34 lab=x}
+N 540 0 560 0 {lab=x}
+C {lab_pin.sym} 560 0 0 0 {name=l35 lab=x}
+T {equal to M2, well on source} 630 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 140 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X ng=2 m=1 w=12u l=5u}
+N 540 170 560 170 {lab=mp}
+C {lab_pin.sym} 560 170 0 0 {name=l36 lab=mp}
+N 500 140 480 140 {lab=mp}
+C {lab_pin.sym} 480 140 0 1 {name=l37 lab=mp}
+N 540 110 560 110 {lab=vdd}
+C {lab_pin.sym} 560 110 0 0 {name=l38 lab=vdd}
+N 540 140 560 140 {lab=vdd}
+C {lab_pin.sym} 560 140 0 0 {name=l39 lab=vdd}
+T {L 5u: mirror pole above 3 MHz, low Vsg for M3} 630 120 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 280 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=4u l=5u}
+N 540 250 560 250 {lab=mn}
+C {lab_pin.sym} 560 250 0 0 {name=l40 lab=mn}
+N 500 280 480 280 {lab=mn}
+C {lab_pin.sym} 480 280 0 1 {name=l41 lab=mn}
+N 540 310 560 310 {lab=vss}
+C {lab_pin.sym} 560 310 0 0 {name=l42 lab=vss}
+N 540 280 560 280 {lab=vss}
+C {lab_pin.sym} 560 280 0 0 {name=l43 lab=vss}
+T {L 5u: mirror pole, Vgs kept low for M4} 630 260 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 420 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X ng=2 m=1 w=12u l=5u}
+N 540 450 560 450 {lab=z}
+C {lab_pin.sym} 560 450 0 0 {name=l44 lab=z}
+N 500 420 480 420 {lab=mp}
+C {lab_pin.sym} 480 420 0 1 {name=l45 lab=mp}
+N 540 390 560 390 {lab=vdd}
+C {lab_pin.sym} 560 390 0 0 {name=l46 lab=vdd}
+N 540 420 560 420 {lab=vdd}
+C {lab_pin.sym} 560 420 0 0 {name=l47 lab=vdd}
+T {1:1 copy of M3's current} 630 400 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 560 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=4u l=5u}
+N 540 530 560 530 {lab=z}
+C {lab_pin.sym} 560 530 0 0 {name=l48 lab=z}
+N 500 560 480 560 {lab=mn}
+C {lab_pin.sym} 480 560 0 1 {name=l49 lab=mn}
+N 540 590 560 590 {lab=vss}
+C {lab_pin.sym} 560 590 0 0 {name=l50 lab=vss}
+N 540 560 560 560 {lab=vss}
+C {lab_pin.sym} 560 560 0 0 {name=l51 lab=vss}
+T {1:1 copy of M4's current} 630 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 520 700 0 0 {name=CW1 model=cparasitic spiceprefix=X C=20f}
+N 520 670 520 650 {lab=x}
+C {lab_pin.sym} 520 650 0 0 {name=l52 lab=x}
+N 520 730 520 750 {lab=vss}
+C {lab_pin.sym} 520 750 0 0 {name=l53 lab=vss}
+T {X and its routing} 630 680 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 520 840 0 0 {name=CW2 model=cparasitic spiceprefix=X C=20f}
+N 520 810 520 790 {lab=z}
+C {lab_pin.sym} 520 790 0 0 {name=l54 lab=z}
+N 520 870 520 890 {lab=vss}
+C {lab_pin.sym} 520 890 0 0 {name=l55 lab=vss}
+T {Z and its routing} 630 820 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 520 980 0 0 {name=CW3 model=cparasitic spiceprefix=X C=5f}
+N 520 950 520 930 {lab=gn}
+C {lab_pin.sym} 520 930 0 0 {name=l56 lab=gn}
+N 520 1010 520 1030 {lab=vss}
+C {lab_pin.sym} 520 1030 0 0 {name=l57 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 0 0 0 {name=CW4 model=cparasitic spiceprefix=X C=5f}
+N 1040 -30 1040 -50 {lab=gp}
+C {lab_pin.sym} 1040 -50 0 0 {name=l58 lab=gp}
+N 1040 30 1040 50 {lab=vss}
+C {lab_pin.sym} 1040 50 0 0 {name=l59 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 140 0 0 {name=CW5 model=cparasitic spiceprefix=X C=15f}
+N 1040 110 1040 90 {lab=mp}
+C {lab_pin.sym} 1040 90 0 0 {name=l60 lab=mp}
+N 1040 170 1040 190 {lab=vss}
+C {lab_pin.sym} 1040 190 0 0 {name=l61 lab=vss}
+T {gate line to the gain mirror} 1150 120 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 280 0 0 {name=CW6 model=cparasitic spiceprefix=X C=15f}
+N 1040 250 1040 230 {lab=mn}
+C {lab_pin.sym} 1040 230 0 0 {name=l62 lab=mn}
+N 1040 310 1040 330 {lab=vss}
+C {lab_pin.sym} 1040 330 0 0 {name=l63 lab=vss}
+T {gate line to the gain mirror} 1150 260 0 0 0.18 0.18 {}
