@@ -24,7 +24,7 @@ build/%.spice: xschem/%.sch
 
 # TRIM AND TESTS
 trim: all
-	signoff sim signoff/medtrimfilter.toml trim --corner tt
+	$(PYTHON) -m trim --corner tt
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

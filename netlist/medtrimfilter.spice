@@ -6,13 +6,18 @@ xrx vdd vss iref_rx ibdac r0 r1 r2 r3 r4 r5 rx_dac
 xofs vdd vss iref_ofs iout s0 s1 s2 s3 s4 s5 ofs_dac
 xcore vdd vss iba ibb vag vagq iin m iout g0 g1 g2 g3 core
 
-* C1 = 4 C2 from identical 100u x 100u units (15 pF each), so Q = 2 rests on a unit count.
-* The units were sized from the simulated Rx of cccii at tt, 106 kOhm at 0.5 uA.
-xc1a iin vss cap_cmim w=100u l=100u
-xc1b iin vss cap_cmim w=100u l=100u
-xc1c iin vss cap_cmim w=100u l=100u
-xc1d iin vss cap_cmim w=100u l=100u
-xc2 mc vss cap_cmim w=100u l=100u
+* C1 = 4 C2 from identical 70.7u x 70.7u units (7.5 pF each, under the kit's 5625 um2 per MIM), so Q = 2
+* rests on a unit count. C2 = 15 pF was sized from the simulated Rx of cccii at tt, 106 kOhm at 0.5 uA.
+xc1a iin vss cap_cmim w=70.7u l=70.7u
+xc1b iin vss cap_cmim w=70.7u l=70.7u
+xc1c iin vss cap_cmim w=70.7u l=70.7u
+xc1d iin vss cap_cmim w=70.7u l=70.7u
+xc1e iin vss cap_cmim w=70.7u l=70.7u
+xc1f iin vss cap_cmim w=70.7u l=70.7u
+xc1g iin vss cap_cmim w=70.7u l=70.7u
+xc1h iin vss cap_cmim w=70.7u l=70.7u
+xc2a mc vss cap_cmim w=70.7u l=70.7u
+xc2b mc vss cap_cmim w=70.7u l=70.7u
 
 * The Z mirrors lag by about 2 degrees each at 50 kHz, which raised Q by 8%.
 * 10 kOhm in series with C2 puts a zero at 1 MHz that returns that phase.

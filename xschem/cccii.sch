@@ -13,7 +13,7 @@ C {iopin.sym} -400 -80 0 0 {name=p4 lab=x}
 C {iopin.sym} -400 -50 0 0 {name=p5 lab=z}
 C {iopin.sym} -400 -20 0 0 {name=p6 lab=mp}
 C {iopin.sym} -400 10 0 0 {name=p7 lab=mn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=12u l=5u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 model=sg13_hv_nmos spiceprefix=X ng=2 m=1 w=24u l=10u}
 N 20 -30 40 -30 {lab=ib}
 C {lab_pin.sym} 40 -30 0 0 {name=l0 lab=ib}
 N -20 0 -40 0 {lab=ib}
@@ -22,8 +22,8 @@ N 20 30 40 30 {lab=vss}
 C {lab_pin.sym} 40 30 0 0 {name=l2 lab=vss}
 N 20 0 40 0 {lab=vss}
 C {lab_pin.sym} 40 0 0 0 {name=l3 lab=vss}
-T {Ib diode, matched to MB1 and MB2} 110 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MB1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=12u l=5u}
+T {Ib diode, L 10u: Vds-matched copies, low mismatch} 110 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MB1 model=sg13_hv_nmos spiceprefix=X ng=2 m=1 w=24u l=10u}
 N 20 110 40 110 {lab=gp}
 C {lab_pin.sym} 40 110 0 0 {name=l4 lab=gp}
 N -20 140 -40 140 {lab=ib}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 40 170 0 0 {name=l6 lab=vss}
 N 20 140 40 140 {lab=vss}
 C {lab_pin.sym} 40 140 0 0 {name=l7 lab=vss}
 T {Ib sink, Vdsat near 0.1 V at 1 uA for the Y window} 110 120 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=MB2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=12u l=5u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=MB2 model=sg13_hv_nmos spiceprefix=X ng=2 m=1 w=24u l=10u}
 N 20 250 40 250 {lab=pb}
 C {lab_pin.sym} 40 250 0 0 {name=l8 lab=pb}
 N -20 280 -40 280 {lab=ib}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 40 310 0 0 {name=l10 lab=vss}
 N 20 280 40 280 {lab=vss}
 C {lab_pin.sym} 40 280 0 0 {name=l11 lab=vss}
 T {feeds the PMOS Ib reference} 110 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 420 0 0 {name=MB3 model=sg13_hv_pmos spiceprefix=X ng=2 m=1 w=28u l=5u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 420 0 0 {name=MB3 model=sg13_hv_pmos spiceprefix=X ng=4 m=1 w=56u l=10u}
 N 20 450 40 450 {lab=pb}
 C {lab_pin.sym} 40 450 0 0 {name=l12 lab=pb}
 N -20 420 -40 420 {lab=pb}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 40 390 0 0 {name=l14 lab=vdd}
 N 20 420 40 420 {lab=vdd}
 C {lab_pin.sym} 40 420 0 0 {name=l15 lab=vdd}
 T {PMOS Ib diode} 110 400 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MB4 model=sg13_hv_pmos spiceprefix=X ng=2 m=1 w=28u l=5u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MB4 model=sg13_hv_pmos spiceprefix=X ng=4 m=1 w=56u l=10u}
 N 20 590 40 590 {lab=gn}
 C {lab_pin.sym} 40 590 0 0 {name=l16 lab=gn}
 N -20 560 -40 560 {lab=pb}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 560 -30 0 0 {name=l34 lab=x}
 N 540 0 560 0 {lab=x}
 C {lab_pin.sym} 560 0 0 0 {name=l35 lab=x}
 T {equal to M2, well on source} 630 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 140 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X ng=2 m=1 w=12u l=5u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 140 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X ng=40 m=1 w=12u l=5u}
 N 540 170 560 170 {lab=mp}
 C {lab_pin.sym} 560 170 0 0 {name=l36 lab=mp}
 N 500 140 480 140 {lab=mp}
@@ -112,8 +112,8 @@ N 540 110 560 110 {lab=vdd}
 C {lab_pin.sym} 560 110 0 0 {name=l38 lab=vdd}
 N 540 140 560 140 {lab=vdd}
 C {lab_pin.sym} 560 140 0 0 {name=l39 lab=vdd}
-T {L 5u: mirror pole above 3 MHz, low Vsg for M3} 630 120 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 280 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=4u l=5u}
+T {40 fingers of 0.3u, the gain mirror unit; L 5u for the mirror pole} 630 120 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 280 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X ng=20 m=1 w=4u l=10u}
 N 540 250 560 250 {lab=mn}
 C {lab_pin.sym} 560 250 0 0 {name=l40 lab=mn}
 N 500 280 480 280 {lab=mn}
@@ -122,8 +122,8 @@ N 540 310 560 310 {lab=vss}
 C {lab_pin.sym} 560 310 0 0 {name=l42 lab=vss}
 N 540 280 560 280 {lab=vss}
 C {lab_pin.sym} 560 280 0 0 {name=l43 lab=vss}
-T {L 5u: mirror pole, Vgs kept low for M4} 630 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 420 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X ng=2 m=1 w=12u l=5u}
+T {20 fingers of 0.2u, the gain mirror unit; Vov 0.15 V} 630 260 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 420 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X ng=40 m=1 w=12u l=5u}
 N 540 450 560 450 {lab=z}
 C {lab_pin.sym} 560 450 0 0 {name=l44 lab=z}
 N 500 420 480 420 {lab=mp}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 560 390 0 0 {name=l46 lab=vdd}
 N 540 420 560 420 {lab=vdd}
 C {lab_pin.sym} 560 420 0 0 {name=l47 lab=vdd}
 T {1:1 copy of M3's current} 630 400 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 560 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=4u l=5u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 560 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X ng=20 m=1 w=4u l=10u}
 N 540 530 560 530 {lab=z}
 C {lab_pin.sym} 560 530 0 0 {name=l48 lab=z}
 N 500 560 480 560 {lab=mn}

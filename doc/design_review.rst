@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the
+plan, and again by reading the plan against the specification. The tables keep each failing case, its
+severity, the fix that the design carries (or the reason for none) and the bench, row or test that
+covers it. Rows named here are in ``signoff/medtrimfilter.toml``; figures name the run that made them.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Rx is lower than planned because the NMOS follower's source conductance carries the body factor,
+       so the planned capacitors put the untrimmed f0 far too high.
+     - serious
+     - Rx = 1/(n gm_n + gm_p) is simulated, not assumed. The loop devices were later widened for
+       headroom (R2), so Rx is 106 kOhm at 0.5 uA and C1, C2 are 60 pF and 15 pF. The nominal Rx code
+       at tt is 23.
+     - bench ``cccii``, row ``cccii_rx`` (tt); bench ``trim``, printed ``rx_code``
+   * - R2
+     - The conveyor's Y stack has no headroom at 3.0 V at slow_cold and at slow_hot at the top Rx code.
+     - serious
+     - PMOS loop devices in wells tied to their sources, plain Ib sources at Vdsat near 0.1 V,
+       loop devices at Vov 0.25 V, and vag at 0.435 vdd, the centre of the measured Y window.
+     - bench ``cccii``, rows ``cccii_y_room_low`` and ``cccii_y_room_high`` at every corner; every row
+       at slow_hot
+   * - R3
+     - Equal gate transconductance in the two halves leaves HD2 near -35 dB.
+     - serious
+     - The PMOS half is 4.9 times the NMOS half (7.35u against 1.5u at L 7u), set from the even part of
+       Ix against Vx - Vy.
+     - bench ``cccii``, row ``cccii_symmetry``; row ``thd``
+   * - R4
+     - The untrimmed offset sigma of 20 to 25 nA leaves samples outside the offset DAC's 62 nA.
+     - serious
+     - Ib sources and NMOS mirrors at L 10u and higher Vov, and the gain mirror built from the
+       conveyor mirror's own fingers. The sigma is 10.1 nA over the 30 samples (run below), at the
+       planned limit rather than under it, so it stays listed for the next pass.
+     - row ``offset`` (30 samples) and stretch row ``offset_untrimmed``
+   * - R5
+     - With N0 = 16 the first Rx step is over 3%, and the square law misses the code at fast_cold.
+     - serious
+     - Ib = Iu (20 + code) with a nominal code near 22. The tester fits the exponent from two AC
+       points and then steps one code at a time to bracket 50 kHz.
+     - ``tests/test_procedure.py`` (plant with exponent 0.6 and a x0.76 correction); rows ``rx_dnl``,
+       ``rx_range``; row ``f0`` at fast_cold
+   * - R6
+     - Three corners do not exercise the trim range.
+     - serious
+     - slow_hot and fast_cold are locked corners.
+     - every every-corner row at five corners
+   * - R7
+     - Gain and offset LSBs cannot be drawn by device width.
+     - minor
+     - Gain segments are counts of the conveyor mirror's fingers and series pairs or quads of them. The
+       offset DAC divides by series strings of unit fingers (1:128).
+     - bench ``gain_mirror``, rows ``gain_monotonic``, ``gain_step``; bench ``ofs_dac``, rows
+       ``ofs_lsb``, ``ofs_dnl``, ``ofs_zero``
+   * - R8
+     - One bandwidth was used for every noise source, and an unfiltered megohm tap on Y adds 0.44 nA.
+     - minor
+     - vagq is filtered by 4.95 MOhm and 18 pF. The noise budget by path belongs to the model, which
+       is not built yet.
+     - row ``noise`` at every corner; model noise listed as pending
+   * - R9
+     - The plan asked for more than 10 MOhm at N while the bench source is 10 MOhm.
+     - minor
+     - A 5% damping budget, with the 10 MOhm bench driver inside it. The datasheet limit for the
+       driver is set by the case below (A1).
+     - bench ``source``
+   * - R10
+     - The drift stretch row cannot be met with a constant loop bias.
+     - minor
+     - None yet. A temperature-shaped loop bias is needed only if the stretch row is pursued.
+     - stretch row ``drift`` (model, pending)
+   * - R11
+     - Pin names and the vag tap were inconsistent.
+     - minor
+     - r, g and s pins throughout, and a vagq port on core and bias_dist.
+     - port lists of ``netlist/core.spice`` and ``netlist/medtrimfilter.spice``
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Codes trimmed with the 10 MOhm, 1 pF bench driver do not hold with a 1.5 MOhm driver (about
+       -0.5 dB) or with 3 pF more at N (about -2.4% in f0), and every command bench trims again, which
+       hides it.
+     - serious
+     - The source bench keeps the codes found at 10 MOhm and 1 pF and changes only the driver. The
+       datasheet asks for a driver of at least 3 MOhm whose capacitance stays within 1 pF of the trim
+       condition.
+     - bench ``source``, rows ``source_resistance`` and ``source_capacitance`` at every corner
+   * - A2
+     - The vag driver needs local feedback, and the filter's step bench cannot see a badly damped
+       local loop because its ringing dies before the second cycle of 50 kHz.
+     - serious
+     - A small amplifier around an NMOS follower, compensated at the follower gate. Its loop is shown
+       by a 1 uA load step with conveyor B's X port and wire as load, and by its output impedance.
+     - bench ``vag_step``, rows ``vag_overshoot`` and ``vag_impedance`` at every corner
+
+Conveyor figures
+----------------
+
+Bench ``cccii`` (``signoff sim``, 2026-12-24), Ib from a source of 1 GOhm and 0.1 pF, Y and X on
+0.435 vdd. The Y window is where X follows Y within 5 mV, with Ib at 1 uA (the top Rx code).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rx at 0.25 / 0.5 / 1 uA (kOhm)
+     - Exponent
+     - Even part of Ix (%)
+     - Y room below / above vag (mV)
+   * - tt
+     - 161.8 / 105.9 / 70.7
+     - 0.597
+     - -0.22
+     - 421 / 413
+   * - slow_hot
+     - 180.5 / 117.9 / 78.8
+     - 0.598
+     - -0.85
+     - 261 / 239

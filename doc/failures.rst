@@ -1,0 +1,100 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that was kept.
+Figures come from ngspice runs of 2026-12-24 at the corner named.
+
+Conveyor and core
+-----------------
+
+Q raised by slow Z mirrors
+   The first conveyor had 24u/10u PMOS and 8u/10u NMOS Z mirrors. Each mirror pole sat near 650 kHz, so
+   every Z output lagged its X current by 4.4 degrees at 50 kHz. The two lags in the loop cancel part of
+   the damping, and the filter peaked at a gain of 1.33 at tt. The mirrors were shortened to L 5u (PMOS)
+   and the gain mirror's gate area cut with them, which left about 1 degree. A 10 kOhm rppd in series
+   with C2 adds a zero at 1 MHz that takes out the rest: Q 1.98 and a peak of 0.98 at tt with an ideal
+   bias (scratch deck of the core).
+
+Y window too narrow at the top Rx code
+   At slow_hot with Ib = 1 uA the window in which X follows Y within 5 mV was 1.18 to 1.45 V, against
+   the 1.35 V analog ground and a swing of up to 0.2 V. The Ib sources had a Vdsat of 0.22 V and the
+   loop devices a Vov of 0.45 V. The Ib sources were made wide and long (Vdsat near 0.1 V), M1 to M4
+   were widened 1.5 times (Rx 106 kOhm at 0.5 uA, with the capacitors scaled to match), and vag was
+   moved to 0.435 vdd, the measured centre of the window. The window is now 1.04 to 1.54 V there
+   (bench cccii, slow_hot).
+
+Gain code not monotonic
+   The first gain segments were single devices from 0.3u to 2.4u wide. Narrow devices carry more
+   current per width, so bits 0 to 2 together outweighed bit 3 and the gain fell by 1.1% from code 7
+   to 8. Every bit is now a count of identical unit devices.
+
+Offset that grew with the gain code
+   The output offset moved from -5 nA at gain code 0 to +56 nA at code 15. A 0.3u PMOS finger carries
+   1.5 times the current per width of a wide device, while the 0.2u NMOS unit carries only 3% more,
+   so the P segments outweighed the N segments. The conveyor's M5 and M6 are now built from the same
+   fingers as the gain mirror (40 of 0.3u and 20 of 0.2u), which holds the offset within 1.5 nA
+   over the 16 codes.
+
+Untrimmed offset spread
+   Twelve mismatch samples at tt gave an untrimmed output offset of 17.6 nA mean and 18.9 nA sigma,
+   with one sample at 65 nA, outside the offset DAC's 61 nA. The NMOS Z mirror and the Ib sink and
+   source pairs ran in weak inversion at L 5u, and the Ib copies differed in drain voltage. The Ib
+   devices went to L 10u at twice the width, and the NMOS mirrors to L 10u at a Vov of about
+   0.15 V. The trim bench's 30 samples now give a sigma of 10.1 nA (bench trim, tt).
+
+MIM units over the kit's area limit
+   C1 and C2 were first drawn from 100u x 100u units, above the 5625 um2 that rule MIM.g allows for
+   one MIM. They are now 70.7u x 70.7u units of 7.5 pF, eight for C1 and two for C2.
+
+Trim DACs
+---------
+
+Width-weighted Rx segments
+   Segments drawn as single devices from 1u to 32u wide gave a DNL of 0.74 LSB at tt, because a lone
+   1u device carries 0.84 of the current per um of a wide one. Every weight is now a count of
+   identical 1u fingers (DNL 0.0008 LSB).
+
+Weak self-cascode in the Rx DAC
+   With a 2u/1u top per unit the stack sat at 0.11 V and Ib moved 0.75% over its output window.
+   A 20u/2u top holds the stack at 0.23 V (0.03%).
+
+Impact ionisation at fast_cold
+   The always-on fixed branch of the Rx DAC had about 2.4 V on its cascode drain at 3.6 V and made
+   1.3 nA of substrate current. An always-on copy of the segment drain switch now shares that voltage.
+
+Offset DAC leakage at fast_hot
+   Subthreshold leakage through 0.45u switches gave 52 pA at magnitude 0. The switches are L 2u
+   (3.5 pA).
+
+Bias distributor
+----------------
+
+iref_rx followed vdd
+   With the NMOS cascode gate on a divider tap the DAC reference moved 0.5% between 3.0 and 3.6 V.
+   The cascode gate now comes from two stacked NMOS diodes fed from the PMOS cascode bias (0.005%).
+
+vag noise
+   The first 10u/2u input pair of the vag amplifier gave 101 nV/sqrt(Hz) at 10 kHz. A 20u/4u pair,
+   a 1.5 uA tail and a 4.95 MOhm filter resistor bring it to 71 nV at tt.
+
+Loop-bias mirror headroom
+   A single 0.5u/10u diode for the PMOS cascode bias left the Ib mirror 0.27 V at 1 uA, which is not
+   saturated at slow_cold. A two-device stack gives at least 2.45 V of compliance.
+
+Test benches and tools
+----------------------
+
+ngspice control-language traps
+   A result vector named like a node (ib) was written into the operating-point plot and ngspice
+   crashed. Vectors made with let belong to the plot of the last analysis, so values that must
+   survive a later analysis are kept in variables. The noise analysis returned nothing until the
+   input source had an AC value, and meas does not work on noise plots.
+
+Stand-in and bench windows
+   A dec sweep stops at its last point below 200 kHz, so the noise sweep now runs to 210 kHz and the
+   integral is cut at 200 kHz. A transient stop time printed to six digits ended before the last
+   measurement window, so stop times are written with ten digits.
+
+Integration step in the function bench
+   Gear integration with an 80 ns maximum step damped the 250 kHz response by 0.06 dB. The step is
+   50 ns (0.024 dB).

@@ -1,0 +1,89 @@
+import argparse
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from . import procedure
+from .command import FAILURES
+from .testbench import ROOT, Setup, SimulationError, kit_header, run_folder
+from .tester import SpiceTester
+
+CELLS = ["cccii", "gain_mirror", "rx_dac", "ofs_dac", "bias_dist"]
+LIMITS = ROOT / "signoff/medtrimfilter.limits.toml"
+
+
+def corners():
+    try:
+        table = tomllib.loads(LIMITS.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"cannot read the corners from {LIMITS}: {error}") from None
+    return {corner["name"]: corner for corner in table.get("corner", [])}
+
+
+def setup_from(arguments):
+    if os.environ.get("SIGNOFF_HEADER") and not (arguments.header or arguments.netlist):
+        return Setup.from_signoff()
+    folder = Path(arguments.folder or ROOT / "build/trim" / (arguments.corner + (f"_seed{arguments.seed}" if arguments.seed else "")))
+    run_folder(folder)
+    if arguments.header:
+        header = Path(arguments.header)
+    else:
+        known = corners()
+        if arguments.corner not in known:
+            raise SimulationError(f"no corner {arguments.corner} in {LIMITS} (it has {', '.join(known)})")
+        corner = known[arguments.corner]
+        header = folder / "header.spice"
+        header.write_text(kit_header(corner["process"], corner["vdd"], corner["temp"], corner.get("res", "typ"),
+                                     corner.get("cap", "typ"), corner.get("hbt", "typ"), arguments.seed))
+    netlist = arguments.netlist or [ROOT / f"build/{cell}.spice" for cell in CELLS] + \
+        [ROOT / "netlist/core.spice", ROOT / "netlist/medtrimfilter.spice"]
+    setup = Setup(header, [Path(path) for path in netlist], folder)
+    setup.check()
+    return setup
+
+
+def table(result, corner):
+    codes, search = result.codes, result.search
+    final = search.response(codes)
+    trimmed = search.offset(codes)
+    rows = [("corner", corner, ""), ("rx code", codes.rx, ""), ("gain code", codes.gain, ""),
+            ("offset code", codes.offset, "sign and magnitude"), ("f0", f"{final.f0 / 1e3:.3f}", "kHz"),
+            ("q", f"{final.q:.3f}", ""), ("gain", f"{final.gain_db:+.3f}", "dB"),
+            ("offset, trimmed", f"{trimmed:+.3f}", "nA"), ("offset, untrimmed", f"{result.offset_untrimmed_na:+.3f}", "nA"),
+            ("simulations", len(search.responses) + len(search.offsets), "")]
+    width = max(len(name) for name, _, _ in rows)
+    return "\n".join(f"{name:<{width}}  {value!s:>10}  {unit}".rstrip() for name, value, unit in rows)
+
+
+def main(argv=None, tester=None):
+    parser = argparse.ArgumentParser(prog="python3 -m trim", description="Trim medtrimfilter as the production tester does.")
+    parser.add_argument("--corner", default="tt", help="a corner of the limits file (default tt)")
+    parser.add_argument("--seed", type=int, help="mismatch sample (default none)")
+    parser.add_argument("--header", help="model header to use instead of the corner's")
+    parser.add_argument("--netlist", nargs="+", help="circuit files after the header (default: build cells, core, top)")
+    parser.add_argument("--folder", help="run folder (default build/trim/CORNER)")
+    arguments = parser.parse_args(argv)
+
+    progress = None
+    try:
+        if tester is None:
+            setup = setup_from(arguments)
+            tester = SpiceTester(setup)
+            log = Path(setup.folder) / "trim.progress.log"
+            log.write_text("")
+
+            def progress(text):
+                with open(log, "a") as stream:
+                    print(text, file=stream)
+
+        result = procedure.trim(tester, strict=True, progress=progress)
+        print(table(result, "own header" if arguments.header else arguments.corner + (f", seed {arguments.seed}" if arguments.seed else "")))
+    except FAILURES as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
