@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all schematics trim test pytest signoff clean
+.PHONY: all schematics trim plots test pytest signoff clean
 
 all: $(NETLISTS)
 
@@ -25,6 +25,10 @@ build/%.spice: xschem/%.sch
 # TRIM AND TESTS
 trim: all
 	$(PYTHON) -m trim --corner tt
+
+# The datasheet's plot: five trims outside CI, about 3 minutes.
+plots: all
+	$(PYTHON) doc/plots.py
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

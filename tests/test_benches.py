@@ -102,7 +102,8 @@ def test_trim_bench_out_of_range_prints_figures_at_the_end_code(tmp_path, standi
 
 # FAILED SIMULATIONS
 @pytest.mark.parametrize("name, deck", [("trim", "ac_"), ("trim", "idle_"), ("function", "function_"), ("thd", "thd_"),
-                                        ("noise", "noise_"), ("supply", "supply_"), ("stability", "stability_")])
+                                        ("noise", "noise_"), ("supply", "supply_"), ("stability", "stability_"),
+                                        ("source", "ac_")])
 @pytest.mark.parametrize("mode", ["truncated", "error-log"])
 def test_bench_fails_when_its_simulation_fails(project, tmp_path, name, deck, mode):
     code, stdout, stderr = project.bench(name, fake_ngspice(tmp_path, mode, deck))
@@ -120,3 +121,23 @@ def test_trim_bench_fails_on_garbled_output(project, tmp_path, mode):
 def test_bench_outside_the_signoff_tool_fails(project):
     code, stdout, stderr = project.bench("trim", {"SIGNOFF_HEADER": ""})
     assert code != 0 and "SIGNOFF_HEADER" in stderr
+
+
+def test_source_bench_known_answers(project, standin):
+    found = run(project, "source")
+    assert list(found) == ["gain_at_3meg_db", "gain_at_1p5meg_db", "f0_at_plus_1pf_pct", "f0_at_plus_3pf_pct"]
+    codes = standin.codes()
+    f0, _, gain = standin.peak(codes)
+
+    def driver(ohms, farads):
+        other = StandIn()
+        other.source_siemens, other.source_farads = 1 / ohms, farads
+        return other.peak(codes)
+
+    assert found["gain_at_3meg_db"] == pytest.approx(driver(3e6, 1e-12)[2] - gain, abs=3e-3)
+    assert found["gain_at_1p5meg_db"] == pytest.approx(driver(1.5e6, 1e-12)[2] - gain, abs=3e-3)
+    assert found["f0_at_plus_1pf_pct"] == pytest.approx((driver(10e6, 2e-12)[0] / f0 - 1) * 100, abs=0.02)
+    assert found["f0_at_plus_3pf_pct"] == pytest.approx((driver(10e6, 4e-12)[0] / f0 - 1) * 100, abs=0.02)
+    # a lower driver resistance damps the resonator, and more capacitance lowers f0
+    assert found["gain_at_1p5meg_db"] < found["gain_at_3meg_db"] < 0
+    assert found["f0_at_plus_3pf_pct"] < found["f0_at_plus_1pf_pct"] < 0
