@@ -120,8 +120,9 @@ Cases from the second reading
 Conveyor figures
 ----------------
 
-Bench ``cccii`` (``signoff sim``, 2026-12-24), Ib from a source of 1 GOhm and 0.1 pF, Y and X on
-0.435 vdd. The Y window is where X follows Y within 5 mV, with Ib at 1 uA (the top Rx code).
+Bench ``cccii`` in the signoff run of commit 53cbb14 (2026-12-24), Ib from a source of 1 GOhm and
+0.1 pF, Y and X on 0.435 vdd. The Y window is where X follows Y within 5 mV with Ib at 1 uA, the top Rx
+code, and the rows ask for 200 mV of room on each side (the swing at M plus 50 mV).
 
 .. list-table::
    :header-rows: 1
@@ -132,12 +133,29 @@ Bench ``cccii`` (``signoff sim``, 2026-12-24), Ib from a source of 1 GOhm and 0.
      - Even part of Ix (%)
      - Y room below / above vag (mV)
    * - tt
-     - 161.8 / 105.9 / 70.7
-     - 0.597
-     - -0.22
-     - 421 / 413
+     - 163.1 / 106.6 / 71.1
+     - 0.599
+     - -0.18
+     - 424 / 420
+   * - slow_cold
+     - 152.3 / 100.0 / 66.9
+     - 0.594
+     - +0.59
+     - 224 / 250
    * - slow_hot
-     - 180.5 / 117.9 / 78.8
-     - 0.598
-     - -0.85
-     - 261 / 239
+     - 181.5 / 118.4 / 79.0
+     - 0.600
+     - -0.83
+     - 261 / 244
+   * - fast_cold
+     - 144.9 / 95.0 / 63.4
+     - 0.596
+     - +0.77
+     - 589 / 604
+   * - fast_hot
+     - 173.1 / 112.7 / 75.1
+     - 0.603
+     - -0.69
+     - 626 / 595
+
+The same run gives THD -59.0 dB at tt and an untrimmed offset sigma of 10.1 nA over 30 samples.

@@ -40,7 +40,7 @@ Untrimmed offset spread
    with one sample at 65 nA, outside the offset DAC's 61 nA. The NMOS Z mirror and the Ib sink and
    source pairs ran in weak inversion at L 5u, and the Ib copies differed in drain voltage. The Ib
    devices went to L 10u at twice the width, and the NMOS mirrors to L 10u at a Vov of about
-   0.15 V. The trim bench's 30 samples now give a sigma of 10.1 nA (bench trim, tt).
+   0.15 V. The trim bench's 30 samples now give a sigma of 10.1 nA (bench trim, tt, signoff run of commit 53cbb14).
 
 MIM units over the kit's area limit
    C1 and C2 were first drawn from 100u x 100u units, above the 5625 um2 that rule MIM.g allows for
