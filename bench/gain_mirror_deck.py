@@ -1,5 +1,3 @@
-"""Types out bench/gain_mirror.sp: one gain_mirror copy per code on one conveyor's gate lines."""
-
 from pathlib import Path
 
 lines = ["* gain_mirror: the 16 gain codes copied from one conveyor's X current",

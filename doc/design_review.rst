@@ -42,9 +42,9 @@ Findings on the plan
    * - R4
      - The untrimmed offset sigma of 20 to 25 nA leaves samples outside the offset DAC's 62 nA.
      - serious
-     - Ib sources and NMOS mirrors at L 10u and higher Vov, and the gain mirror built from the
-       conveyor mirror's own fingers. The sigma is 10.1 nA over the 30 samples (run below), at the
-       planned limit rather than under it, so it stays listed for the next pass.
+     - Ib sources, the NMOS Z mirror and the NMOS gain copies as series pairs at L 10u, and the gain
+       mirror built from the conveyor mirror's own fingers. The signed sigma before trim is 8.5 nA
+       over the 30 samples at tt (bench ``trim``, 2026-12-24).
      - row ``offset`` (30 samples) and stretch row ``offset_untrimmed``
    * - R5
      - With N0 = 16 the first Rx step is over 3%, and the square law misses the code at fast_cold.

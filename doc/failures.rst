@@ -12,8 +12,9 @@ Q raised by slow Z mirrors
    every Z output lagged its X current by 4.4 degrees at 50 kHz. The two lags in the loop cancel part of
    the damping, and the filter peaked at a gain of 1.33 at tt. The mirrors were shortened to L 5u (PMOS)
    and the gain mirror's gate area cut with them, which left about 1 degree. A 10 kOhm rppd in series
-   with C2 adds a zero at 1 MHz that takes out the rest: Q 1.98 and a peak of 0.98 at tt with an ideal
-   bias (scratch deck of the core).
+   with C2 adds a zero that takes out the rest: Q 1.98 and a peak of 0.98 at tt with an ideal bias
+   (scratch deck of the core). The resistor is 20 kOhm since the NMOS mirror became a series pair
+   (see the offset entry below).
 
 Y window too narrow at the top Rx code
    At slow_hot with Ib = 1 uA the window in which X follows Y within 5 mV was 1.18 to 1.45 V, against
@@ -37,10 +38,17 @@ Offset that grew with the gain code
 
 Untrimmed offset spread
    Twelve mismatch samples at tt gave an untrimmed output offset of 17.6 nA mean and 18.9 nA sigma,
-   with one sample at 65 nA, outside the offset DAC's 61 nA. The NMOS Z mirror and the Ib sink and
-   source pairs ran in weak inversion at L 5u, and the Ib copies differed in drain voltage. The Ib
-   devices went to L 10u at twice the width, and the NMOS mirrors to L 10u at a Vov of about
-   0.15 V. The trim bench's 30 samples now give a sigma of 10.1 nA (bench trim, tt, signoff run of commit 53cbb14).
+   with one sample at 65 nA, outside the offset DAC's 61 nA. Conveyor B's Y current (its Ib source
+   minus its Ib sink), the NMOS Z mirror and the NMOS half of the gain mirror ran in weak inversion at
+   L 5u, and the Ib copies differed in drain voltage. Three passes, each judged on the trim bench's
+   30 samples at tt (signed offset before trim):
+
+   - Ib devices and NMOS mirrors at L 10u, the NMOS mirrors at a Vov near 0.15 V: sigma 11.8 nA.
+   - Ib devices as series pairs of L 10u at twice the width: sigma 11.2 nA.
+   - NMOS Z mirror and the NMOS gain copies as series pairs as well: sigma 8.5 nA, mean -8.1 nA.
+
+   The last pass slowed the NMOS mirror and raised Q by about 12% at tt, so the resistor in series
+   with C2 went from 10 to 20 kOhm.
 
 MIM units over the kit's area limit
    C1 and C2 were first drawn from 100u x 100u units, above the 5625 um2 that rule MIM.g allows for

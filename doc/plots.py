@@ -1,5 +1,3 @@
-"""Draws the datasheet's response plot: the trimmed filter at each corner, from the tester's own AC runs."""
-
 import re
 import subprocess
 import sys

@@ -5,11 +5,20 @@ from schematic import Schematic
 cell = Schematic("cccii", ["vdd", "vss", "ib", "y", "x", "z", "mp", "mn"], "xschem/cccii.py")
 
 # BIAS MIRRORS
-cell.add("nmos", "MB0", ["ib", "ib", "vss", "vss"], "Ib diode, L 10u: Vds-matched copies, low mismatch", w="24u", l="10u", ng="2")
-cell.add("nmos", "MB1", ["gp", "ib", "vss", "vss"], "Ib sink, Vdsat near 0.1 V at 1 uA for the Y window", w="24u", l="10u", ng="2")
-cell.add("nmos", "MB2", ["pb", "ib", "vss", "vss"], "feeds the PMOS Ib reference", w="24u", l="10u", ng="2")
-cell.add("pmos", "MB3", ["pb", "pb", "vdd", "vdd"], "PMOS Ib diode", w="56u", l="10u", ng="4")
-cell.add("pmos", "MB4", ["gn", "pb", "vdd", "vdd"], "plain Ib source, no cascode: drives a 1/gm node, Vdsat near 0.1 V", w="56u", l="10u", ng="4")
+# Each Ib device is a series pair at L 10u, an effective L of 20u at the same W/L, because conveyor B's
+# Y current (source minus sink) reaches the output offset one to one. The pairs keep Vdsat near 0.1 V.
+pairs = [
+    ("nmos", "MB0", "ib", "ib", "Ib diode", "48u", "4"),
+    ("nmos", "MB1", "gp", "ib", "Ib sink, Vdsat near 0.1 V at 1 uA for the Y window", "48u", "4"),
+    ("nmos", "MB2", "pb", "ib", "feeds the PMOS Ib reference", "48u", "4"),
+    ("pmos", "MB3", "pb", "pb", "PMOS Ib diode", "112u", "8"),
+    ("pmos", "MB4", "gn", "pb", "plain Ib source, no cascode: drives a 1/gm node", "112u", "8"),
+]
+for kind, name, drain, gate, note, width, fingers in pairs:
+    rail = "vss" if kind == "nmos" else "vdd"
+    middle = f"{name.lower()}_mid"
+    cell.add(kind, f"{name}A", [middle, gate, rail, rail], note, w=width, l="10u", ng=fingers)
+    cell.add(kind, f"{name}B", [drain, gate, middle, rail], "upper half of the pair", w=width, l="10u", ng=fingers)
 
 # TRANSLINEAR LOOP
 cell.add("nmos", "M1", ["gn", "gn", "y", "vss"], "Vov 0.25 V at 0.5 uA: Y window at the top code", w="1.5u", l="7u")
@@ -19,9 +28,13 @@ cell.add("pmos", "M4", ["mn", "gp", "x", "x"], "equal to M2, well on source", w=
 
 # MIRRORS TO Z
 cell.add("pmos", "M5", ["mp", "mp", "vdd", "vdd"], "40 fingers of 0.3u, the gain mirror unit; L 5u for the mirror pole", w="12u", l="5u", ng="40")
-cell.add("nmos", "M6", ["mn", "mn", "vss", "vss"], "20 fingers of 0.2u, the gain mirror unit; Vov 0.15 V", w="4u", l="10u", ng="20")
+# The NMOS mirror is a series pair of 20 fingers of 0.2u/10u: a longer channel for matching on the offset
+# path, at the cost of 60 mV more at mn, which M4 can spare.
+cell.add("nmos", "M6A", ["m6_mid", "mn", "vss", "vss"], "lower half: the gain mirror's N unit", w="4u", l="10u", ng="20")
+cell.add("nmos", "M6B", ["mn", "mn", "m6_mid", "vss"], "upper half", w="4u", l="10u", ng="20")
 cell.add("pmos", "M7", ["z", "mp", "vdd", "vdd"], "1:1 copy of M3's current", w="12u", l="5u", ng="40")
-cell.add("nmos", "M8", ["z", "mn", "vss", "vss"], "1:1 copy of M4's current", w="4u", l="10u", ng="20")
+cell.add("nmos", "M8A", ["m8_mid", "mn", "vss", "vss"], "1:1 copy of M4's current", w="4u", l="10u", ng="20")
+cell.add("nmos", "M8B", ["z", "mn", "m8_mid", "vss"], "upper half", w="4u", l="10u", ng="20")
 
 # WIRE LOADS
 cell.add("cpara", "CW1", ["x", "vss"], "X and its routing", C="20f")

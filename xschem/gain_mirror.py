@@ -5,23 +5,25 @@ from schematic import Schematic
 cell = Schematic("gain_mirror", ["vdd", "vss", "mp", "mn", "out", "g0", "g1", "g2", "g3"], "xschem/gain_mirror.py")
 
 # FIXED COPY
-# Every device is built from the fingers of the conveyor's M5 (40 of 0.3u/5u) and M6 (20 of 0.2u/10u),
-# because a 0.3u PMOS finger carries 1.5 times the current per width of a wide device.
+# Every device is built from the fingers of the conveyor's M5 (40 of 0.3u/5u) and M6 (a series pair of
+# 20 fingers of 0.2u/10u), because a 0.3u PMOS finger carries 1.5 times the current per width of a wide device.
 # k = (70 + code)/80: 0.875 at code 0, 0.975 at code 8, 1.06 at code 15, about 1.5% more with the copies' drain voltage.
 cell.add("pmos", "MPF", ["out", "mp", "vdd", "vdd"], "35 of M5's 40 fingers", w="10.5u", l="5u", ng="35")
-cell.add("nmos", "MNF", ["out", "mn", "vss", "vss"], "17 of M6's 20 fingers", w="3.4u", l="10u", ng="17")
-cell.add("nmos", "MNHA", ["nh", "mn", "vss", "vss"], "half a finger as a series pair", w="0.2u", l="10u")
-cell.add("nmos", "MNHB", ["out", "mn", "nh", "vss"], "second of the pair", w="0.2u", l="10u")
 
-# P HALF SEGMENTS
-def stack(kind, name, bottom, drain, gate, count, width, note):
+
+def stack(kind, name, bottom, drain, gate, count, width, note, fingers=1):
     """count equal devices in series from bottom to drain."""
     for index in range(count):
         source = bottom if index == 0 else f"{name}_t{index}"
         top = drain if index == count - 1 else f"{name}_t{index + 1}"
-        cell.add(kind, f"{name}{'ABCD'[index]}" if count > 1 else name, [top, gate, source, bottom if kind == "nmos" else "vdd"],
-                 note if index == 0 else "", w=width, l="5u" if kind == "pmos" else "10u")
+        cell.add(kind, f"{name}{'ABCDEFGH'[index]}" if count > 1 else name, [top, gate, source, bottom if kind == "nmos" else "vdd"],
+                 note if index == 0 else "", w=width, l="5u" if kind == "pmos" else "10u", ng=str(fingers))
 
+
+stack("nmos", "MNF", "vss", "out", "mn", 2, "3.4u", "17 of M6's 20 fingers, as a pair", fingers=17)
+stack("nmos", "MNH", "vss", "out", "mn", 4, "0.2u", "half a finger: four in series")
+
+# P HALF SEGMENTS
 
 stack("pmos", "MP0", "vdd", "dp0", "mp", 2, "0.3u", "LSB: half a finger, two in series")
 stack("pmos", "MP1", "vdd", "dp1", "mp", 1, "0.3u", "2 LSB: one unit")
@@ -33,11 +35,12 @@ for bit in range(4):
     cell.add("pmos", f"SP{bit}", ["out", f"gb{bit}", f"dp{bit}", "vdd"], "drain switch, on when g high", w="1u", l="0.45u")
 
 # N HALF SEGMENTS
-stack("nmos", "MN0", "vss", "dn0", "mn", 4, "0.2u", "LSB: four units in series")
-stack("nmos", "MN1", "vss", "dn1", "mn", 2, "0.2u", "2 LSB: two units in series")
-stack("nmos", "MN2", "vss", "dn2", "mn", 1, "0.2u", "4 LSB: one unit")
+# An N unit is a series pair of 0.2u/10u fingers, as in M6.
+stack("nmos", "MN0", "vss", "dn0", "mn", 8, "0.2u", "LSB: a quarter unit, eight in series")
+stack("nmos", "MN1", "vss", "dn1", "mn", 4, "0.2u", "2 LSB: four in series")
+stack("nmos", "MN2", "vss", "dn2", "mn", 2, "0.2u", "4 LSB: one unit")
 for index in range(2):
-    stack("nmos", f"MN3{'AB'[index]}", "vss", "dn3", "mn", 1, "0.2u", "8 LSB: two units")
+    stack("nmos", f"MN3{'AB'[index]}", "vss", "dn3", "mn", 2, "0.2u", "8 LSB: two units")
 for bit in range(4):
     cell.add("nmos", f"SN{bit}", ["out", f"g{bit}", f"dn{bit}", "vss"], "drain switch", w="0.5u", l="0.45u")
 

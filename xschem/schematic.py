@@ -1,5 +1,3 @@
-"""Types out a leaf cell as an xschem schematic: devices in columns, each pin wired to a net label."""
-
 import os
 import re
 from pathlib import Path
