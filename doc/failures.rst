@@ -13,7 +13,7 @@ Q raised by slow Z mirrors
    the damping, and the filter peaked at a gain of 1.33 at tt. The mirrors were shortened to L 5u (PMOS)
    and the gain mirror's gate area cut with them, which left about 1 degree. A 10 kOhm rppd in series
    with C2 adds a zero that takes out the rest: Q 1.98 and a peak of 0.98 at tt with an ideal bias
-   (scratch deck of the core). The resistor is 20 kOhm since the NMOS mirror became a series pair
+   (scratch deck of the core). The resistor is 25 kOhm since the NMOS mirror became a series pair
    (see the offset entry below).
 
 Y window too narrow at the top Rx code
@@ -45,10 +45,14 @@ Untrimmed offset spread
 
    - Ib devices and NMOS mirrors at L 10u, the NMOS mirrors at a Vov near 0.15 V: sigma 11.8 nA.
    - Ib devices as series pairs of L 10u at twice the width: sigma 11.2 nA.
-   - NMOS Z mirror and the NMOS gain copies as series pairs as well: sigma 8.5 nA, mean -8.1 nA.
+   - NMOS Z mirror and the NMOS gain copies as series pairs of the same 20 fingers: sigma 8.5 nA,
+     mean -8.1 nA. This raised mn by 60 mV, and the Y room below vag at slow_cold fell to 187 mV
+     against the 200 mV row (signoff run of commit 7467449), because M4 left saturation first.
+   - The pairs with 40 fingers in each half, the same Vov as one 20-finger device at four times the
+     area: the Y room is back to 223 mV and the sigma is 7.8 nA (30 samples, scratch deck of the top).
 
-   The last pass slowed the NMOS mirror and raised Q by about 12% at tt, so the resistor in series
-   with C2 went from 10 to 20 kOhm.
+   The slower NMOS mirror raised Q by about 10% at tt, so the resistor in series with C2 went from
+   10 to 25 kOhm.
 
 MIM units over the kit's area limit
    C1 and C2 were first drawn from 100u x 100u units, above the 5625 um2 that rule MIM.g allows for

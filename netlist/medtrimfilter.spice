@@ -19,7 +19,7 @@ xc1h iin vss cap_cmim w=70.7u l=70.7u
 xc2a mc vss cap_cmim w=70.7u l=70.7u
 xc2b mc vss cap_cmim w=70.7u l=70.7u
 
-* The phase lag of the Z mirrors at 50 kHz raised Q by about 12% at tt.
-* 20 kOhm in series with C2 puts a zero at 530 kHz that returns that phase.
-xrz m mc vss rppd w=1u l=76u b=0
+* The phase lag of the Z mirrors at 50 kHz raised Q by about 10% at tt.
+* 25 kOhm in series with C2 puts a zero at 430 kHz that returns that phase.
+xrz m mc vss rppd w=1u l=95u b=0
 .ends medtrimfilter

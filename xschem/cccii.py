@@ -28,13 +28,13 @@ cell.add("pmos", "M4", ["mn", "gp", "x", "x"], "equal to M2, well on source", w=
 
 # MIRRORS TO Z
 cell.add("pmos", "M5", ["mp", "mp", "vdd", "vdd"], "40 fingers of 0.3u, the gain mirror unit; L 5u for the mirror pole", w="12u", l="5u", ng="40")
-# The NMOS mirror is a series pair of 20 fingers of 0.2u/10u: a longer channel for matching on the offset
-# path, at the cost of 60 mV more at mn, which M4 can spare.
-cell.add("nmos", "M6A", ["m6_mid", "mn", "vss", "vss"], "lower half: the gain mirror's N unit", w="4u", l="10u", ng="20")
-cell.add("nmos", "M6B", ["mn", "mn", "m6_mid", "vss"], "upper half", w="4u", l="10u", ng="20")
+# The NMOS mirror is a series pair of 40 fingers of 0.2u/10u: four times the area of one 20-finger device
+# at the same Vov, for matching on the offset path, with mn no higher than M4's headroom allows.
+cell.add("nmos", "M6A", ["m6_mid", "mn", "vss", "vss"], "lower half: 40 of the gain mirror's N fingers", w="8u", l="10u", ng="40")
+cell.add("nmos", "M6B", ["mn", "mn", "m6_mid", "vss"], "upper half", w="8u", l="10u", ng="40")
 cell.add("pmos", "M7", ["z", "mp", "vdd", "vdd"], "1:1 copy of M3's current", w="12u", l="5u", ng="40")
-cell.add("nmos", "M8A", ["m8_mid", "mn", "vss", "vss"], "1:1 copy of M4's current", w="4u", l="10u", ng="20")
-cell.add("nmos", "M8B", ["z", "mn", "m8_mid", "vss"], "upper half", w="4u", l="10u", ng="20")
+cell.add("nmos", "M8A", ["m8_mid", "mn", "vss", "vss"], "1:1 copy of M4's current", w="8u", l="10u", ng="40")
+cell.add("nmos", "M8B", ["z", "mn", "m8_mid", "vss"], "upper half", w="8u", l="10u", ng="40")
 
 # WIRE LOADS
 cell.add("cpara", "CW1", ["x", "vss"], "X and its routing", C="20f")

@@ -163,7 +163,7 @@ C {lab_pin.sym} 560 810 0 0 {name=l58 lab=vdd}
 N 540 840 560 840 {lab=vdd}
 C {lab_pin.sym} 560 840 0 0 {name=l59 lab=vdd}
 T {40 fingers of 0.3u, the gain mirror unit; L 5u for the mirror pole} 630 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 980 0 0 {name=M6A model=sg13_hv_nmos spiceprefix=X ng=20 m=1 w=4u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 980 0 0 {name=M6A model=sg13_hv_nmos spiceprefix=X ng=40 m=1 w=8u l=10u}
 N 540 950 560 950 {lab=m6_mid}
 C {lab_pin.sym} 560 950 0 0 {name=l60 lab=m6_mid}
 N 500 980 480 980 {lab=mn}
@@ -172,8 +172,8 @@ N 540 1010 560 1010 {lab=vss}
 C {lab_pin.sym} 560 1010 0 0 {name=l62 lab=vss}
 N 540 980 560 980 {lab=vss}
 C {lab_pin.sym} 560 980 0 0 {name=l63 lab=vss}
-T {lower half: the gain mirror's N unit} 630 960 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M6B model=sg13_hv_nmos spiceprefix=X ng=20 m=1 w=4u l=10u}
+T {lower half: 40 of the gain mirror's N fingers} 630 960 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M6B model=sg13_hv_nmos spiceprefix=X ng=40 m=1 w=8u l=10u}
 N 1060 -30 1080 -30 {lab=mn}
 C {lab_pin.sym} 1080 -30 0 0 {name=l64 lab=mn}
 N 1020 0 1000 0 {lab=mn}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1080 110 0 0 {name=l70 lab=vdd}
 N 1060 140 1080 140 {lab=vdd}
 C {lab_pin.sym} 1080 140 0 0 {name=l71 lab=vdd}
 T {1:1 copy of M3's current} 1150 120 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 280 0 0 {name=M8A model=sg13_hv_nmos spiceprefix=X ng=20 m=1 w=4u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 280 0 0 {name=M8A model=sg13_hv_nmos spiceprefix=X ng=40 m=1 w=8u l=10u}
 N 1060 250 1080 250 {lab=m8_mid}
 C {lab_pin.sym} 1080 250 0 0 {name=l72 lab=m8_mid}
 N 1020 280 1000 280 {lab=mn}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1080 310 0 0 {name=l74 lab=vss}
 N 1060 280 1080 280 {lab=vss}
 C {lab_pin.sym} 1080 280 0 0 {name=l75 lab=vss}
 T {1:1 copy of M4's current} 1150 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 420 0 0 {name=M8B model=sg13_hv_nmos spiceprefix=X ng=20 m=1 w=4u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 420 0 0 {name=M8B model=sg13_hv_nmos spiceprefix=X ng=40 m=1 w=8u l=10u}
 N 1060 390 1080 390 {lab=z}
 C {lab_pin.sym} 1080 390 0 0 {name=l76 lab=z}
 N 1020 420 1000 420 {lab=mn}

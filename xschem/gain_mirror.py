@@ -6,7 +6,7 @@ cell = Schematic("gain_mirror", ["vdd", "vss", "mp", "mn", "out", "g0", "g1", "g
 
 # FIXED COPY
 # Every device is built from the fingers of the conveyor's M5 (40 of 0.3u/5u) and M6 (a series pair of
-# 20 fingers of 0.2u/10u), because a 0.3u PMOS finger carries 1.5 times the current per width of a wide device.
+# 40 fingers of 0.2u/10u), because a 0.3u PMOS finger carries 1.5 times the current per width of a wide device.
 # k = (70 + code)/80: 0.875 at code 0, 0.975 at code 8, 1.06 at code 15, about 1.5% more with the copies' drain voltage.
 cell.add("pmos", "MPF", ["out", "mp", "vdd", "vdd"], "35 of M5's 40 fingers", w="10.5u", l="5u", ng="35")
 
@@ -20,8 +20,7 @@ def stack(kind, name, bottom, drain, gate, count, width, note, fingers=1):
                  note if index == 0 else "", w=width, l="5u" if kind == "pmos" else "10u", ng=str(fingers))
 
 
-stack("nmos", "MNF", "vss", "out", "mn", 2, "3.4u", "17 of M6's 20 fingers, as a pair", fingers=17)
-stack("nmos", "MNH", "vss", "out", "mn", 4, "0.2u", "half a finger: four in series")
+stack("nmos", "MNF", "vss", "out", "mn", 2, "7u", "35 of M6's 40 fingers, as a pair", fingers=35)
 
 # P HALF SEGMENTS
 
@@ -36,11 +35,12 @@ for bit in range(4):
 
 # N HALF SEGMENTS
 # An N unit is a series pair of 0.2u/10u fingers, as in M6.
-stack("nmos", "MN0", "vss", "dn0", "mn", 8, "0.2u", "LSB: a quarter unit, eight in series")
-stack("nmos", "MN1", "vss", "dn1", "mn", 4, "0.2u", "2 LSB: four in series")
-stack("nmos", "MN2", "vss", "dn2", "mn", 2, "0.2u", "4 LSB: one unit")
+stack("nmos", "MN0", "vss", "dn0", "mn", 4, "0.2u", "LSB: half a unit, four in series")
+stack("nmos", "MN1", "vss", "dn1", "mn", 2, "0.2u", "2 LSB: one unit")
 for index in range(2):
-    stack("nmos", f"MN3{'AB'[index]}", "vss", "dn3", "mn", 2, "0.2u", "8 LSB: two units")
+    stack("nmos", f"MN2{'AB'[index]}", "vss", "dn2", "mn", 2, "0.2u", "4 LSB: two units")
+for index in range(4):
+    stack("nmos", f"MN3{'ABCD'[index]}", "vss", "dn3", "mn", 2, "0.2u", "8 LSB: four units")
 for bit in range(4):
     cell.add("nmos", f"SN{bit}", ["out", f"g{bit}", f"dn{bit}", "vss"], "drain switch", w="0.5u", l="0.45u")
 
