@@ -7,8 +7,9 @@ cell = Schematic("gain_mirror", ["vdd", "vss", "mp", "mn", "out", "g0", "g1", "g
 # FIXED COPY
 # Every device is built from the fingers of the conveyor's M5 (40 of 0.3u/5u) and M6 (a series pair of
 # 40 fingers of 0.2u/10u), because a 0.3u PMOS finger carries 1.5 times the current per width of a wide device.
-# k = (70 + code)/80: 0.875 at code 0, 0.975 at code 8, 1.06 at code 15, about 1.5% more with the copies' drain voltage.
-cell.add("pmos", "MPF", ["out", "mp", "vdd", "vdd"], "35 of M5's 40 fingers", w="10.5u", l="5u", ng="35")
+# k = (72 + code)/80: 0.9 at code 0, 1.0 at code 8, 1.09 at code 15. The top of the range is for the slow
+# corners, where the lead resistor with C2 leaves Q, and so the peak, lowest.
+cell.add("pmos", "MPF", ["out", "mp", "vdd", "vdd"], "36 of M5's 40 fingers", w="10.8u", l="5u", ng="36")
 
 
 def stack(kind, name, bottom, drain, gate, count, width, note, fingers=1):
@@ -20,7 +21,7 @@ def stack(kind, name, bottom, drain, gate, count, width, note, fingers=1):
                  note if index == 0 else "", w=width, l="5u" if kind == "pmos" else "10u", ng=str(fingers))
 
 
-stack("nmos", "MNF", "vss", "out", "mn", 2, "7u", "35 of M6's 40 fingers, as a pair", fingers=35)
+stack("nmos", "MNF", "vss", "out", "mn", 2, "7.2u", "36 of M6's 40 fingers, as a pair", fingers=36)
 
 # P HALF SEGMENTS
 
