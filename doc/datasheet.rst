@@ -6,7 +6,7 @@ gain, for IHP SG13G2 on the 3.3 V analog rail. The input current enters node N, 
 an inverted copy of the band-pass current, trimmed in centre frequency, gain and offset by static code
 pins.
 
-Every figure below comes from the signoff run of commit 53cbb14 (2026-12-24) on the schematic netlists,
+Every figure below comes from the signoff run of commit 2e40677 (2026-12-24) on the schematic netlists,
 with the codes found by the tester's procedure at each corner. The core is not drawn yet, so no figure
 includes layout parasitics beyond the estimated wire loads on the schematics.
 
@@ -36,7 +36,7 @@ Pins
      - Rx code: loop bias Ib = Iu (20 + code), nominal code 23 at tt
    * - g3..g0
      - input
-     - gain code: output copy ratio (70 + code)/80 of conveyor A's X current
+     - gain code: output copy ratio (72 + code)/80 of conveyor A's X current
    * - s5, s4..s0
      - input
      - offset code: s5 = 1 sources into iout, s4..s0 the magnitude in steps of 1.95 nA
@@ -48,7 +48,7 @@ Conditions
 
 - Driver: a Norton source of at least 3 MOhm whose capacitance stays within 1 pF of the value present
   when the part was trimmed. The benches trim with 10 MOhm and 1 pF. With the codes kept, a 3 MOhm
-  driver lowers the gain by 0.24 dB at most, and 1 pF more lowers f0 by 0.90% at most (bench
+  driver lowers the gain by 0.25 dB at most, and 1 pF more lowers f0 by 0.90% at most (bench
   ``source``). A 1.5 MOhm driver lowers the gain by 0.51 dB at tt, which is why it is not allowed.
 - Load: the next stage's input, 20 kOhm and 2 pF to vdd/2.
 - The codes must be found with the part in its application, in the order Rx, gain, offset.
@@ -67,58 +67,62 @@ Characteristics
      - fast_hot
      - Limit
    * - f0 after trim (kHz)
-     - 50.12
-     - 49.89
-     - 50.06
-     - 50.19
-     - 50.21
+     - 49.67
+     - 50.31
+     - 49.88
+     - 50.37
+     - 50.29
      - 48.5 to 51.5
    * - Q
-     - 2.04
-     - 1.97
-     - 1.97
-     - 2.13
-     - 2.13
+     - 2.01
+     - 1.87
+     - 1.86
+     - 2.18
+     - 2.16
      - 1.7 to 2.3
    * - Gain after trim (dB)
-     - +0.051
-     - +0.055
-     - +0.050
-     - -0.050
-     - +0.052
+     - +0.007
+     - +0.022
+     - -0.009
+     - +0.012
+     - -0.055
      - -0.5 to 0.5
    * - Selectivity, 50 kHz over 10 and 250 kHz (dB)
-     - 19.9
-     - 19.5
-     - 19.5
-     - 20.3
-     - 20.3
+     - 19.6
+     - 19.1
+     - 19.0
+     - 20.5
+     - 20.4
      - 15 at least
    * - Output noise, 1 to 200 kHz (nA rms)
+     - 0.76
      - 0.79
-     - 0.79
-     - 0.93
-     - 0.65
-     - 0.77
+     - 0.92
+     - 0.63
+     - 0.73
      - 2 at most
    * - Ringing decay, 2nd to 7th cycle (dB)
-     - 63.4
-     - 65.7
-     - 65.5
-     - 62.2
+     - 64.3
+     - 68.9
+     - 68.9
      - 61.1
+     - 60.2
      - 20 at least
    * - Codes found (Rx, gain, offset)
-     - 23, 9, +7
-     - 26, 12, +8
-     - 40, 12, +7
-     - 10, 5, +6
-     - 19, 6, +7
+     - 23, 8, +4
+     - 27, 14, +5
+     - 40, 14, +5
+     - 11, 2, +4
+     - 20, 2, +5
      -
 
-At tt alone: THD at 0.5 uA peak and 50 kHz is -59.0 dB (limit -40 dB), and the supply current is
-13.8 uA (limit 40 uA). Over 30 mismatch samples at tt the untrimmed output offset has a sigma of 10.1 nA
-and reaches 34.6 nA, and the trimmed offset is 0.93 nA at most (limit 3 nA).
+At tt alone: THD at 0.5 uA peak and 50 kHz is -50.9 dB (limit -40 dB), and the supply current is
+13.7 uA (limit 40 uA). Over 30 mismatch samples at tt the untrimmed output offset has a mean of -9.2 nA
+and a sigma of 9.3 nA and reaches 23.4 nA, and the trimmed offset is 0.95 nA at most (limit 3 nA).
+
+The gain codes found span 2 to 14 over the corners, because Q, and with it the untrimmed peak, is
+lowest at the slow corners. That leaves one to two codes of the 4-bit range for mismatch at the
+extremes.
 
 .. image:: response.png
 

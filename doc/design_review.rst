@@ -23,7 +23,7 @@ Findings on the plan
        so the planned capacitors put the untrimmed f0 far too high.
      - serious
      - Rx = 1/(n gm_n + gm_p) is simulated, not assumed. The loop devices were later widened for
-       headroom (R2), so Rx is 106 kOhm at 0.5 uA and C1, C2 are 60 pF and 15 pF. The nominal Rx code
+       headroom (R2), so Rx is 107 kOhm at 0.5 uA and C1, C2 are 60 pF and 15 pF. The nominal Rx code
        at tt is 23.
      - bench ``cccii``, row ``cccii_rx`` (tt); bench ``trim``, printed ``rx_code``
    * - R2
@@ -43,8 +43,8 @@ Findings on the plan
      - The untrimmed offset sigma of 20 to 25 nA leaves samples outside the offset DAC's 62 nA.
      - serious
      - Ib sources, the NMOS Z mirror and the NMOS gain copies as series pairs at L 10u, and the gain
-       mirror built from the conveyor mirror's own fingers. The signed sigma before trim is 8.5 nA
-       over the 30 samples at tt (bench ``trim``, 2026-12-24).
+       mirror built from the conveyor mirror's own fingers. The signed sigma before trim is 9.3 nA
+       over the 30 samples at tt (signoff run of commit 2e40677).
      - row ``offset`` (30 samples) and stretch row ``offset_untrimmed``
    * - R5
      - With N0 = 16 the first Rx step is over 3%, and the square law misses the code at fast_cold.
@@ -120,7 +120,7 @@ Cases from the second reading
 Conveyor figures
 ----------------
 
-Bench ``cccii`` in the signoff run of commit 53cbb14 (2026-12-24), Ib from a source of 1 GOhm and
+Bench ``cccii`` in the signoff run of commit 2e40677 (2026-12-24), Ib from a source of 1 GOhm and
 0.1 pF, Y and X on 0.435 vdd. The Y window is where X follows Y within 5 mV with Ib at 1 uA, the top Rx
 code, and the rows ask for 200 mV of room on each side (the swing at M plus 50 mV).
 
@@ -133,29 +133,29 @@ code, and the rows ask for 200 mV of room on each side (the swing at M plus 50 m
      - Even part of Ix (%)
      - Y room below / above vag (mV)
    * - tt
-     - 163.1 / 106.6 / 71.1
-     - 0.599
-     - -0.18
+     - 163.7 / 107.0 / 71.3
+     - 0.600
+     - -0.16
      - 424 / 420
    * - slow_cold
-     - 152.3 / 100.0 / 66.9
-     - 0.594
-     - +0.59
-     - 224 / 250
+     - 152.7 / 100.2 / 66.9
+     - 0.595
+     - +0.62
+     - 223 / 251
    * - slow_hot
-     - 181.5 / 118.4 / 79.0
-     - 0.600
-     - -0.83
-     - 261 / 244
+     - 182.0 / 118.7 / 79.1
+     - 0.601
+     - -0.82
+     - 260 / 244
    * - fast_cold
-     - 144.9 / 95.0 / 63.4
-     - 0.596
-     - +0.77
-     - 589 / 604
+     - 145.7 / 95.5 / 63.7
+     - 0.597
+     - +0.81
+     - 591 / 606
    * - fast_hot
-     - 173.1 / 112.7 / 75.1
-     - 0.603
-     - -0.69
-     - 626 / 595
+     - 174.0 / 113.3 / 75.3
+     - 0.604
+     - -0.68
+     - 627 / 596
 
-The same run gives THD -59.0 dB at tt and an untrimmed offset sigma of 10.1 nA over 30 samples.
+The same run gives THD -50.9 dB at tt and an untrimmed offset sigma of 9.3 nA over 30 samples.

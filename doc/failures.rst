@@ -21,8 +21,8 @@ Y window too narrow at the top Rx code
    the 1.35 V analog ground and a swing of up to 0.2 V. The Ib sources had a Vdsat of 0.22 V and the
    loop devices a Vov of 0.45 V. The Ib sources were made wide and long (Vdsat near 0.1 V), M1 to M4
    were widened 1.5 times (Rx 106 kOhm at 0.5 uA, with the capacitors scaled to match), and vag was
-   moved to 0.435 vdd, the measured centre of the window. The window is now 1.04 to 1.54 V there
-   (bench cccii, slow_hot).
+   moved to 0.435 vdd, the measured centre of the window. The window is now 1.04 to 1.55 V there
+   (bench cccii, slow_hot, signoff run of commit 2e40677).
 
 Gain code not monotonic
    The first gain segments were single devices from 0.3u to 2.4u wide. Narrow devices carry more
@@ -33,8 +33,8 @@ Offset that grew with the gain code
    The output offset moved from -5 nA at gain code 0 to +56 nA at code 15. A 0.3u PMOS finger carries
    1.5 times the current per width of a wide device, while the 0.2u NMOS unit carries only 3% more,
    so the P segments outweighed the N segments. The conveyor's M5 and M6 are now built from the same
-   fingers as the gain mirror (40 of 0.3u and 20 of 0.2u), which holds the offset within 1.5 nA
-   over the 16 codes.
+   fingers as the gain mirror (40 of 0.3u and 20 of 0.2u), which held the offset within 1.5 nA
+   over the 16 codes (scratch deck of the top at tt).
 
 Untrimmed offset spread
    Twelve mismatch samples at tt gave an untrimmed output offset of 17.6 nA mean and 18.9 nA sigma,
@@ -53,6 +53,12 @@ Untrimmed offset spread
 
    The slower NMOS mirror raised Q by about 10% at tt, so the resistor in series with C2 went from
    10 to 25 kOhm.
+
+Gain code at the end of its range
+   In the signoff run of commit 74fd994 the gain search stopped at code 15 at slow_cold and slow_hot,
+   with -0.09 and -0.12 dB. The lead resistor with C2 leaves Q at 1.86 at the slow corners and 2.17 at
+   the fast ones, and the peak gain follows Q. The fixed output copy went from 35 to 36 fingers, so
+   k = (72 + code)/80, and the slow corners now trim at code 14 and the fast ones at code 2.
 
 MIM units over the kit's area limit
    C1 and C2 were first drawn from 100u x 100u units, above the 5625 um2 that rule MIM.g allows for

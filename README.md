@@ -9,8 +9,8 @@ runs from 3.0 to 3.6 V and -20 to 70 C on sg13_hv MOS, cap_cmim and rppd.
 
 Each trim code steers one figure through one dominant device: the Rx code sets the loop bias of both
 conveyors (f0), the gain code sets the ratio of the output copy of conveyor A's X current, and the offset
-code adds a DC current at the output. At tt one gain step moves f0 by 0.001% and one Rx step moves the
-gain by 0.01 dB.
+code adds a DC current at the output. At tt one gain step moves f0 by 0.002% and one Rx step moves the
+gain by 0.024 dB.
 
 ```
  iin ──┬────────────── N ──────────────┬── C1 60 pF ── vss
@@ -28,23 +28,23 @@ gain by 0.01 dB.
 
 ## Results
 
-Figures from `signoff run signoff/medtrimfilter.toml` on commit 53cbb14 (2026-12-24), on the schematic
-netlists, with the codes found by the tester's procedure at each corner. The whole run took 4 min 49 s of
-wall time on 8 cores (34 min of CPU). Its verdict is SIGNOFF OPEN: every row below is met, and the model
+Figures from `signoff run signoff/medtrimfilter.toml` on commit 2e40677 (2026-12-24), on the schematic
+netlists, with the codes found by the tester's procedure at each corner. The whole run took 5 min 8 s of
+wall time on 8 cores (35 min of CPU). Its verdict is SIGNOFF OPEN: every row below is met, and the model
 row and the parts in `signoff/pending` are not built yet.
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Range over the corners | Worst at |
 |---|---|---|---|
-| f0 after trim | 48.5 to 51.5 kHz | 49.89 to 50.21 kHz | slow_cold, fast_hot |
-| Q | 1.7 to 2.3 | 1.97 to 2.13 | slow_hot, fast_cold |
-| passband gain after trim | -0.5 to 0.5 dB | -0.050 to +0.055 dB | fast_cold, slow_cold |
-| output offset after trim, 30 samples | 3 nA at most | 0.93 nA | tt sample 18 |
-| output offset before trim (reported) | none | 34.6 nA, sigma 10.1 nA | tt, 30 samples |
-| THD, 0.5 uA peak at 50 kHz | -40 dB at most | -59.0 dB | tt |
-| output noise, 1 to 200 kHz | 2 nA rms at most | 0.93 nA | slow_hot |
-| supply current | 40 uA at most | 13.8 uA | tt |
-| selectivity (function_tt, function) | 15 dB at least | 19.5 dB | slow_cold |
-| ringing decay after a step | 20 dB at least | 61.1 dB | fast_hot |
+| f0 after trim | 48.5 to 51.5 kHz | 49.67 to 50.37 kHz | fast_cold |
+| Q | 1.7 to 2.3 | 1.86 to 2.18 | fast_cold |
+| passband gain after trim | -0.5 to 0.5 dB | -0.055 to +0.022 dB | fast_hot |
+| output offset after trim, 30 samples | 3 nA at most | 0.95 nA | tt sample 27 |
+| output offset before trim (reported) | none | mean -9.2 nA, sigma 9.3 nA, 23.4 nA at most | tt, 30 samples |
+| THD, 0.5 uA peak at 50 kHz | -40 dB at most | -50.9 dB | tt |
+| output noise, 1 to 200 kHz | 2 nA rms at most | 0.63 to 0.92 nA | slow_hot |
+| supply current | 40 uA at most | 13.7 uA | tt |
+| selectivity (function_tt, function) | 15 dB at least | 19.0 to 20.5 dB | slow_hot |
+| ringing decay after a step | 20 dB at least | 60.2 to 68.9 dB | fast_hot |
 | model f0 against transistors | 3% at most | not built | |
 
 The project's own rows (conveyor Rx, exponent, symmetry and Y headroom; gain mirror steps; DAC linearity;
