@@ -49,7 +49,7 @@ Conditions
 - Driver: a Norton source of at least 3 MOhm whose capacitance stays within 1 pF of the value present
   when the part was trimmed. The benches trim with 10 MOhm and 1 pF. With the codes kept, a 3 MOhm
   driver lowers the gain by 0.25 dB at most, and 1 pF more lowers f0 by 0.90% at most (bench
-  ``source``). A 1.5 MOhm driver lowers the gain by 0.51 dB at tt, which is why it is not allowed.
+  ``source``). A 1.5 MOhm driver lowers the gain by 0.50 dB at tt, which is why it is not allowed.
 - Load: the next stage's input, 20 kOhm and 2 pF to vdd/2.
 - The codes must be found with the part in its application, in the order Rx, gain, offset.
 

@@ -9,7 +9,7 @@ runs from 3.0 to 3.6 V and -20 to 70 C on sg13_hv MOS, cap_cmim and rppd.
 
 Each trim code steers one figure through one dominant device: the Rx code sets the loop bias of both
 conveyors (f0), the gain code sets the ratio of the output copy of conveyor A's X current, and the offset
-code adds a DC current at the output. At tt one gain step moves f0 by 0.002% and one Rx step moves the
+code adds a DC current at the output. In the signoff run of commit 2e40677, one gain step at tt moves f0 by 0.002% and one Rx step moves the
 gain by 0.024 dB.
 
 ```
