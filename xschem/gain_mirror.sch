@@ -24,7 +24,7 @@ C {lab_pin.sym} 40 -30 0 0 {name=l2 lab=vdd}
 N 20 0 40 0 {lab=vdd}
 C {lab_pin.sym} 40 0 0 0 {name=l3 lab=vdd}
 T {36 of M5's 40 fingers} 110 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MNFA model=sg13_hv_nmos spiceprefix=X ng=36 m=1 w=7.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MNFA model=sg13_hv_nmos spiceprefix=X ng=36 m=1 w=10.8u l=5u}
 N 20 110 40 110 {lab=MNF_t1}
 C {lab_pin.sym} 40 110 0 0 {name=l4 lab=MNF_t1}
 N -20 140 -40 140 {lab=mn}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 40 170 0 0 {name=l6 lab=vss}
 N 20 140 40 140 {lab=vss}
 C {lab_pin.sym} 40 140 0 0 {name=l7 lab=vss}
 T {36 of M6's 40 fingers, as a pair} 110 120 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=MNFB model=sg13_hv_nmos spiceprefix=X ng=36 m=1 w=7.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=MNFB model=sg13_hv_nmos spiceprefix=X ng=36 m=1 w=10.8u l=5u}
 N 20 250 40 250 {lab=out}
 C {lab_pin.sym} 40 250 0 0 {name=l8 lab=out}
 N -20 280 -40 280 {lab=mn}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 560 950 0 0 {name=l62 lab=dp3}
 N 540 980 560 980 {lab=vdd}
 C {lab_pin.sym} 560 980 0 0 {name=l63 lab=vdd}
 T {drain switch, on when g high} 630 960 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MN0A model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MN0A model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1060 -30 1080 -30 {lab=MN0_t1}
 C {lab_pin.sym} 1080 -30 0 0 {name=l64 lab=MN0_t1}
 N 1020 0 1000 0 {lab=mn}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1080 30 0 0 {name=l66 lab=vss}
 N 1060 0 1080 0 {lab=vss}
 C {lab_pin.sym} 1080 0 0 0 {name=l67 lab=vss}
 T {LSB: half a unit, four in series} 1150 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 140 0 0 {name=MN0B model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 140 0 0 {name=MN0B model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1060 110 1080 110 {lab=MN0_t2}
 C {lab_pin.sym} 1080 110 0 0 {name=l68 lab=MN0_t2}
 N 1020 140 1000 140 {lab=mn}
@@ -191,7 +191,7 @@ N 1060 170 1080 170 {lab=MN0_t1}
 C {lab_pin.sym} 1080 170 0 0 {name=l70 lab=MN0_t1}
 N 1060 140 1080 140 {lab=vss}
 C {lab_pin.sym} 1080 140 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 280 0 0 {name=MN0C model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 280 0 0 {name=MN0C model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1060 250 1080 250 {lab=MN0_t3}
 C {lab_pin.sym} 1080 250 0 0 {name=l72 lab=MN0_t3}
 N 1020 280 1000 280 {lab=mn}
@@ -200,7 +200,7 @@ N 1060 310 1080 310 {lab=MN0_t2}
 C {lab_pin.sym} 1080 310 0 0 {name=l74 lab=MN0_t2}
 N 1060 280 1080 280 {lab=vss}
 C {lab_pin.sym} 1080 280 0 0 {name=l75 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 420 0 0 {name=MN0D model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 420 0 0 {name=MN0D model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1060 390 1080 390 {lab=dn0}
 C {lab_pin.sym} 1080 390 0 0 {name=l76 lab=dn0}
 N 1020 420 1000 420 {lab=mn}
@@ -209,7 +209,7 @@ N 1060 450 1080 450 {lab=MN0_t3}
 C {lab_pin.sym} 1080 450 0 0 {name=l78 lab=MN0_t3}
 N 1060 420 1080 420 {lab=vss}
 C {lab_pin.sym} 1080 420 0 0 {name=l79 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 560 0 0 {name=MN1A model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 560 0 0 {name=MN1A model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1060 530 1080 530 {lab=MN1_t1}
 C {lab_pin.sym} 1080 530 0 0 {name=l80 lab=MN1_t1}
 N 1020 560 1000 560 {lab=mn}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 1080 590 0 0 {name=l82 lab=vss}
 N 1060 560 1080 560 {lab=vss}
 C {lab_pin.sym} 1080 560 0 0 {name=l83 lab=vss}
 T {2 LSB: one unit} 1150 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 700 0 0 {name=MN1B model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 700 0 0 {name=MN1B model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1060 670 1080 670 {lab=dn1}
 C {lab_pin.sym} 1080 670 0 0 {name=l84 lab=dn1}
 N 1020 700 1000 700 {lab=mn}
@@ -228,7 +228,7 @@ N 1060 730 1080 730 {lab=MN1_t1}
 C {lab_pin.sym} 1080 730 0 0 {name=l86 lab=MN1_t1}
 N 1060 700 1080 700 {lab=vss}
 C {lab_pin.sym} 1080 700 0 0 {name=l87 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 840 0 0 {name=MN2AA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 840 0 0 {name=MN2AA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1060 810 1080 810 {lab=MN2A_t1}
 C {lab_pin.sym} 1080 810 0 0 {name=l88 lab=MN2A_t1}
 N 1020 840 1000 840 {lab=mn}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1080 870 0 0 {name=l90 lab=vss}
 N 1060 840 1080 840 {lab=vss}
 C {lab_pin.sym} 1080 840 0 0 {name=l91 lab=vss}
 T {4 LSB: two units} 1150 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 980 0 0 {name=MN2AB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 980 0 0 {name=MN2AB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1060 950 1080 950 {lab=dn2}
 C {lab_pin.sym} 1080 950 0 0 {name=l92 lab=dn2}
 N 1020 980 1000 980 {lab=mn}
@@ -247,7 +247,7 @@ N 1060 1010 1080 1010 {lab=MN2A_t1}
 C {lab_pin.sym} 1080 1010 0 0 {name=l94 lab=MN2A_t1}
 N 1060 980 1080 980 {lab=vss}
 C {lab_pin.sym} 1080 980 0 0 {name=l95 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MN2BA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MN2BA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1580 -30 1600 -30 {lab=MN2B_t1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l96 lab=MN2B_t1}
 N 1540 0 1520 0 {lab=mn}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 1600 30 0 0 {name=l98 lab=vss}
 N 1580 0 1600 0 {lab=vss}
 C {lab_pin.sym} 1600 0 0 0 {name=l99 lab=vss}
 T {4 LSB: two units} 1670 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 140 0 0 {name=MN2BB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 140 0 0 {name=MN2BB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1580 110 1600 110 {lab=dn2}
 C {lab_pin.sym} 1600 110 0 0 {name=l100 lab=dn2}
 N 1540 140 1520 140 {lab=mn}
@@ -266,7 +266,7 @@ N 1580 170 1600 170 {lab=MN2B_t1}
 C {lab_pin.sym} 1600 170 0 0 {name=l102 lab=MN2B_t1}
 N 1580 140 1600 140 {lab=vss}
 C {lab_pin.sym} 1600 140 0 0 {name=l103 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 280 0 0 {name=MN3AA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 280 0 0 {name=MN3AA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1580 250 1600 250 {lab=MN3A_t1}
 C {lab_pin.sym} 1600 250 0 0 {name=l104 lab=MN3A_t1}
 N 1540 280 1520 280 {lab=mn}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 1600 310 0 0 {name=l106 lab=vss}
 N 1580 280 1600 280 {lab=vss}
 C {lab_pin.sym} 1600 280 0 0 {name=l107 lab=vss}
 T {8 LSB: four units} 1670 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 420 0 0 {name=MN3AB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 420 0 0 {name=MN3AB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1580 390 1600 390 {lab=dn3}
 C {lab_pin.sym} 1600 390 0 0 {name=l108 lab=dn3}
 N 1540 420 1520 420 {lab=mn}
@@ -285,7 +285,7 @@ N 1580 450 1600 450 {lab=MN3A_t1}
 C {lab_pin.sym} 1600 450 0 0 {name=l110 lab=MN3A_t1}
 N 1580 420 1600 420 {lab=vss}
 C {lab_pin.sym} 1600 420 0 0 {name=l111 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 560 0 0 {name=MN3BA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 560 0 0 {name=MN3BA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1580 530 1600 530 {lab=MN3B_t1}
 C {lab_pin.sym} 1600 530 0 0 {name=l112 lab=MN3B_t1}
 N 1540 560 1520 560 {lab=mn}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 1600 590 0 0 {name=l114 lab=vss}
 N 1580 560 1600 560 {lab=vss}
 C {lab_pin.sym} 1600 560 0 0 {name=l115 lab=vss}
 T {8 LSB: four units} 1670 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 700 0 0 {name=MN3BB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 700 0 0 {name=MN3BB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1580 670 1600 670 {lab=dn3}
 C {lab_pin.sym} 1600 670 0 0 {name=l116 lab=dn3}
 N 1540 700 1520 700 {lab=mn}
@@ -304,7 +304,7 @@ N 1580 730 1600 730 {lab=MN3B_t1}
 C {lab_pin.sym} 1600 730 0 0 {name=l118 lab=MN3B_t1}
 N 1580 700 1600 700 {lab=vss}
 C {lab_pin.sym} 1600 700 0 0 {name=l119 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 840 0 0 {name=MN3CA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 840 0 0 {name=MN3CA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1580 810 1600 810 {lab=MN3C_t1}
 C {lab_pin.sym} 1600 810 0 0 {name=l120 lab=MN3C_t1}
 N 1540 840 1520 840 {lab=mn}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 1600 870 0 0 {name=l122 lab=vss}
 N 1580 840 1600 840 {lab=vss}
 C {lab_pin.sym} 1600 840 0 0 {name=l123 lab=vss}
 T {8 LSB: four units} 1670 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 980 0 0 {name=MN3CB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 980 0 0 {name=MN3CB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 1580 950 1600 950 {lab=dn3}
 C {lab_pin.sym} 1600 950 0 0 {name=l124 lab=dn3}
 N 1540 980 1520 980 {lab=mn}
@@ -323,7 +323,7 @@ N 1580 1010 1600 1010 {lab=MN3C_t1}
 C {lab_pin.sym} 1600 1010 0 0 {name=l126 lab=MN3C_t1}
 N 1580 980 1600 980 {lab=vss}
 C {lab_pin.sym} 1600 980 0 0 {name=l127 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 0 0 0 {name=MN3DA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 0 0 0 {name=MN3DA model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 2100 -30 2120 -30 {lab=MN3D_t1}
 C {lab_pin.sym} 2120 -30 0 0 {name=l128 lab=MN3D_t1}
 N 2060 0 2040 0 {lab=mn}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 2120 30 0 0 {name=l130 lab=vss}
 N 2100 0 2120 0 {lab=vss}
 C {lab_pin.sym} 2120 0 0 0 {name=l131 lab=vss}
 T {8 LSB: four units} 2190 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 140 0 0 {name=MN3DB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.2u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 140 0 0 {name=MN3DB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=5u}
 N 2100 110 2120 110 {lab=dn3}
 C {lab_pin.sym} 2120 110 0 0 {name=l132 lab=dn3}
 N 2060 140 2040 140 {lab=mn}
