@@ -141,3 +141,39 @@ def test_source_bench_known_answers(project, standin):
     # a lower driver resistance damps the resonator, and more capacitance lowers f0
     assert found["gain_at_1p5meg_db"] < found["gain_at_3meg_db"] < 0
     assert found["f0_at_plus_3pf_pct"] < found["f0_at_plus_1pf_pct"] < 0
+
+
+# OPERATING POINT AND POWER-UP
+@pytest.mark.parametrize("name", ["trim", "noise"])
+@pytest.mark.parametrize("change", [("Eag vag vss vdd vss 0.45", "Eag vag vss vdd vss 0.05"),
+                                    ("Eagq vagq vss vdd vss 0.45", "Eagq vagq vss vdd vss 0.40"),
+                                    ("Idd vdd vss {standin_idd}", "Idd vdd vss 1u")])
+def test_bench_refuses_a_dead_operating_point(tmp_path, name, change):
+    text = STANDIN.read_text()
+    assert change[0] in text
+    code, stdout, stderr = Project(tmp_path, text.replace(*change)).bench(name)
+    assert code != 0 and stdout == ""
+    assert "dead operating point" in stderr
+
+
+def test_startup_bench_known_answer(project):
+    found = run(project, "startup")
+    assert list(found) == ["settle_us", "vag_settle_us", "iout_settle_us"]
+    # The stand-in's vag follows vdd, and its output rings down from about 10 uA at f0 / 2Q, 12.7 us a
+    # neper, to 3 nA in about 8 nepers after the ramp.
+    assert found["vag_settle_us"] == 0
+    assert 80 < found["iout_settle_us"] < 120
+    assert found["settle_us"] == found["iout_settle_us"]
+
+
+def test_startup_bench_refuses_a_filter_that_never_starts(tmp_path):
+    text = STANDIN.read_text().replace("Eag vag vss vdd vss 0.45", "Eag vag vss vdd vss 0.05")
+    code, stdout, stderr = Project(tmp_path, text).bench("startup")
+    assert code != 0 and stdout == ""
+
+
+def test_operating_bench_refuses_a_sweep_without_a_window_edge(project):
+    # the stand-in's conveyors are ideal, so node n never leaves its rest value
+    code, stdout, stderr = project.bench("operating")
+    assert code != 0 and stdout == ""
+    assert "stays within" in stderr

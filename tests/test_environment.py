@@ -93,3 +93,11 @@ def test_raw_module_reads_bench_output(standin_setup):
     plots = simulate(standin_setup, "read", text)
     assert plots[0]["i(vout)"].dtype == complex
     assert isinstance(raw.read(standin_setup.folder / "read.raw")[0].scale[0], complex)
+
+
+def test_deck_names_where_the_core_came_from(standin_setup, tmp_path):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* cccii\n.subckt cccii a b\n.ends\n* core, extracted by Magic\n.subckt core vdd vss\n.ends\n")
+    setup = Setup(standin_setup.header, [extracted, *standin_setup.includes], standin_setup.folder)
+    assert "* core from cells.spice: core, extracted by Magic" in deck(setup, Codes(22, 8, 0), ".op").splitlines()
+    assert "* core from no core subcircuit in the included netlists" in deck(standin_setup, Codes(22, 8, 0), ".op")

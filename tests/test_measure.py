@@ -230,3 +230,62 @@ def test_ringing_without_deviation_or_data_fails():
     values[3000] = np.nan
     with pytest.raises(MeasureError):
         measure.ringing_decay(time, values, 20e-6, 50e3, 600e-6, 700e-6)
+
+
+# SETTLING
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_known_answer(sign):
+    time = np.linspace(0, 10e-3, 2001)
+    values = 1.0 - sign * np.exp(-time / 1e-3)
+    # exp(-t/tau) = 0.01 at t = 4.605 tau
+    assert measure.settle_time(time, values, 1.0, 0.01, 0.0) == pytest.approx(4.605e-3, rel=2e-3)
+    assert measure.settle_time(time, values, 1.0, 0.01, 1e-3) == pytest.approx(3.605e-3, rel=2e-3)
+
+
+def test_settle_time_takes_the_last_exit_in_either_order():
+    time = np.linspace(0, 1.0, 1001)
+    early, late = np.zeros_like(time), np.zeros_like(time)
+    early[100], late[700] = 1.0, 1.0
+    early[700], late[100] = 0.5, 0.5
+    assert measure.settle_time(time, early, 0.0, 0.1, 0.0) == pytest.approx(0.701 - 0.1 / 0.5 * 1e-3, abs=1e-6)
+    assert measure.settle_time(time, late, 0.0, 0.1, 0.0) == pytest.approx(0.701 - 0.1 / 1.0 * 1e-3, abs=1e-6)
+
+
+def test_settle_time_already_settled_is_zero():
+    time = np.linspace(0, 1.0, 101)
+    assert measure.settle_time(time, np.full_like(time, 2.0), 2.0, 0.1, 0.5) == 0.0
+
+
+@pytest.mark.parametrize("values, final, tolerance, start", [
+    (np.linspace(0, 1, 101), 0.0, 0.1, 0.0),    # still moving at the end
+    (np.zeros(101), 0.0, 0.0, 0.0),              # no band
+    (np.zeros(101), math.nan, 0.1, 0.0),         # no final value
+    (np.zeros(101), 0.0, 0.1, 2.0),              # start outside the run
+    (np.full(101, math.nan), 0.0, 0.1, 0.0),     # garbled data
+])
+def test_settle_time_bad_input_fails(values, final, tolerance, start):
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(np.linspace(0, 1, 101), values, final, tolerance, start)
+
+
+# WINDOW
+@pytest.mark.parametrize("slope", [1e5, -1e5])
+def test_window_edges_known_answer(slope):
+    current = np.linspace(-5e-6, 5e-6, 1001)
+    m = 1.4 + slope * current
+    # n stays put until |current| passes 2 uA below zero and 3 uA above, then runs away at 1 V/uA
+    n = 1.3 + np.where(current < -2e-6, (current + 2e-6) * 1e6, 0) + np.where(current > 3e-6, (current - 3e-6) * 1e6, 0)
+    low, high = measure.window_edges(current, n, m, 5e-3)
+    assert low == pytest.approx(1.4 + slope * -2.005e-6, abs=1e-5)
+    assert high == pytest.approx(1.4 + slope * 3.005e-6, abs=1e-5)
+
+
+@pytest.mark.parametrize("sweep, watched, limit", [
+    (np.linspace(0, 1, 11), np.linspace(0, 1, 11), 0.1),           # no negative side
+    (np.linspace(-1, 1, 11), np.zeros(11), 0.1),                   # never leaves the window
+    (np.linspace(-1, 1, 11), np.linspace(-1, 1, 11) ** 2, 0.0),    # no limit
+    (np.linspace(-1, 1, 11), np.full(11, math.nan), 0.1),          # garbled
+])
+def test_window_edges_bad_input_fails(sweep, watched, limit):
+    with pytest.raises(MeasureError):
+        measure.window_edges(sweep, watched, sweep, limit)

@@ -8,7 +8,7 @@ from conftest import ROOT, STANDIN, StandIn, fake_ngspice, write_header
 
 from trim.measure import MeasureError
 from trim.raw import RawError
-from trim.testbench import Codes, SimulationError
+from trim.testbench import Codes, Setup, SimulationError
 from trim.tester import SpiceTester
 
 
@@ -33,9 +33,26 @@ def test_offset_known_answer(standin_setup, standin, offset):
                                            ("no-vector", "no vector i\\(vout\\)")])
 @pytest.mark.parametrize("measurement", ["response", "offset"])
 def test_garbled_simulation_fails(standin_setup, tmp_path, mode, message, measurement):
-    standin_setup.environ = fake_ngspice(tmp_path, mode)
+    standin_setup.environ = fake_ngspice(tmp_path, mode, {"response": "ac_", "offset": "idle_"}[measurement])
     with pytest.raises((SimulationError, MeasureError, RawError), match=message):
         getattr(SpiceTester(standin_setup), measurement)(Codes(22, 8, 0))
+
+
+@pytest.mark.parametrize("mode", ["error-log", "no-raw", "exit-code", "truncated", "nan", "no-vector"])
+def test_garbled_operating_point_fails(standin_setup, tmp_path, mode):
+    standin_setup.environ = fake_ngspice(tmp_path, mode, "op_")
+    with pytest.raises((SimulationError, MeasureError, RawError)):
+        SpiceTester(standin_setup).response(Codes(22, 8, 0))
+
+
+def test_transient_op_fallback_is_refused(standin_setup, tmp_path):
+    # a run that logs ngspice's fallback is refused even though its raw file reads well
+    text = STANDIN.read_text() + "\n.control\necho Note: Transient op started\n.endc\n"
+    netlist = tmp_path / "standin_fallback.spice"
+    netlist.write_text(text)
+    setup = Setup(standin_setup.header, [netlist], standin_setup.folder)
+    with pytest.raises(SimulationError, match="transient-op fallback"):
+        SpiceTester(setup).response(Codes(22, 8, 0))
 
 
 def command_line(tmp_path, text=None, environ=None):

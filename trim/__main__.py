@@ -24,7 +24,8 @@ def corners():
 def setup_from(arguments):
     if os.environ.get("SIGNOFF_HEADER") and not (arguments.header or arguments.netlist):
         return Setup.from_signoff()
-    folder = Path(arguments.folder or ROOT / "build/trim" / (arguments.corner + (f"_seed{arguments.seed}" if arguments.seed else "")))
+    # ngspice runs inside the folder, so a relative folder is made absolute before any deck names it.
+    folder = Path(arguments.folder or ROOT / "build/trim" / (arguments.corner + (f"_seed{arguments.seed}" if arguments.seed else ""))).resolve()
     run_folder(folder)
     if arguments.header:
         header = Path(arguments.header)

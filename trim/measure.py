@@ -160,3 +160,52 @@ def ringing_decay(time, values, step_time, frequency, final_start, final_stop, e
     if deviations[1] <= 0 or deviations[0] <= 0:
         raise MeasureError(f"ringing: deviations {deviations[0]:g} and {deviations[1]:g} leave no ratio")
     return 20 * math.log10(deviations[0] / deviations[1])
+
+
+def settle_time(time, values, final, tolerance, start):
+    """Time from start until the waveform enters final +- tolerance and stays there to its end."""
+    time, values = _series(time, values, "waveform")
+    values = values.real.astype(float)
+    if not tolerance > 0 or not math.isfinite(final):
+        raise MeasureError(f"settling: band {final!r} +- {tolerance!r} cannot be measured")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"settling: start {start:g} s lies outside the waveform ({time[0]:g} to {time[-1]:g} s)")
+    outside = np.nonzero(np.abs(values - final) > tolerance)[0]
+    if outside.size and outside[-1] == values.size - 1:
+        raise MeasureError(f"settling: the waveform is still outside {final:g} +- {tolerance:g} at its end")
+    if not outside.size or time[outside[-1]] < start:
+        return 0.0
+
+    # CROSSING INTO THE BAND, LINEAR BETWEEN THE LAST POINT OUT AND THE NEXT
+    last = outside[-1]
+    edge = final + math.copysign(tolerance, values[last] - final)
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def window_edges(sweep, watched, moved, limit):
+    """Values of moved where watched first departs by limit from its value at sweep 0, walking out either way."""
+    sweep, watched = _series(sweep, watched, "sweep", 5)
+    moved = np.asarray(moved).real.astype(float)
+    watched = watched.real.astype(float)
+    if moved.shape != sweep.shape or not np.all(np.isfinite(moved)):
+        raise MeasureError("sweep: the moved values do not match the sweep")
+    if not limit > 0 or not sweep[0] < 0 < sweep[-1]:
+        raise MeasureError(f"sweep: {sweep[0]:g} to {sweep[-1]:g} with limit {limit!r} leaves no window around 0")
+    rest = float(np.interp(0.0, sweep, watched))
+    centre = int(np.searchsorted(sweep, 0.0))
+    edges = []
+    for indices in (range(centre - 1, -1, -1), range(centre, sweep.size)):
+        previous = None
+        for index in indices:
+            if abs(watched[index] - rest) > limit:
+                if previous is None:
+                    raise MeasureError("sweep: the watched value is off at the first step from 0")
+                edge = rest + math.copysign(limit, watched[index] - rest)
+                fraction = (edge - watched[previous]) / (watched[index] - watched[previous])
+                edges.append(float(moved[previous] + fraction * (moved[index] - moved[previous])))
+                break
+            previous = index
+        else:
+            raise MeasureError(f"sweep: the watched value stays within {limit:g} of its rest value to the sweep's end")
+    return tuple(edges)

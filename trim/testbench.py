@@ -69,11 +69,22 @@ class Setup:
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
         if missing:
             raise SimulationError(f"{', '.join(missing)} not set: the bench runs under the signoff tool")
+        # The signoff tool's netlist holds the core, extracted from the drawn layout unless --schematic.
         root = Path.cwd()
-        includes = [Path(os.environ["SIGNOFF_NETLIST"]), root / "netlist/core.spice", root / "netlist/medtrimfilter.spice"]
+        includes = [Path(os.environ["SIGNOFF_NETLIST"]), root / "netlist/medtrimfilter.spice"]
         setup = cls(Path(os.environ["SIGNOFF_HEADER"]), includes, Path(os.environ["SIGNOFF_DIR"]))
         setup.check()
         return setup
+
+    def core_source(self):
+        """The comment line above the core's .subckt in the included netlists, which says where it came from."""
+        for path in self.includes:
+            lines = Path(path).read_text(errors="replace").splitlines()
+            for index, line in enumerate(lines):
+                if line.lower().startswith(".subckt core "):
+                    notes = [text for text in lines[max(0, index - 3):index] if text.startswith("*")]
+                    return f"{Path(path).name}: {notes[-1].lstrip('* ') if notes else 'no comment'}"
+        return "no core subcircuit in the included netlists"
 
     def check(self):
         for path in [self.header, *self.includes]:
@@ -111,13 +122,20 @@ def run_folder(folder):
 # BENCH ENVIRONMENT
 # The source, load and reference resistors carry noisy=0 in every deck, so every run of a bench has the
 # same netlist (and so the same mismatch draw) and the noise bench reads the filter's own noise.
-def environment(codes, inputs=AC_INPUT, source=(SOURCE_OHMS, SOURCE_FARADS)):
+def environment(codes, inputs=AC_INPUT, source=(SOURCE_OHMS, SOURCE_FARADS), power_up=None):
     levels = codes.pins()
+    if power_up:
+        ramp, delay = power_up
+        up = f"pwl(0 0 {ramp:g} {{vdd}})"
+        supplies = [f"Vdd vdd 0 {up}", f"Vmid mid 0 pwl(0 0 {ramp:g} {{vdd/2}})", f"Vrefsup refsup 0 {up}"]
+        reference = f"Iref refsup ref pwl(0 0 {ramp + delay:g} 0 {ramp + delay + 1e-6:g} 1u)"
+    else:
+        up = "{vdd}"
+        supplies = ["Vdd vdd 0 {vdd}", "Vmid mid 0 {vdd/2}", "Vrefsup refsup 0 {vdd}"]
+        reference = "Iref refsup ref 1u"
     lines = [
         "* SUPPLIES",
-        "Vdd vdd 0 {vdd}",
-        "Vmid mid 0 {vdd/2}",
-        "Vrefsup refsup 0 {vdd}",
+        *supplies,
         "",
         "* INPUT, NORTON SOURCE",
         *(f"Iin{index} mid in {text}" for index, text in enumerate(inputs, 1)),
@@ -130,12 +148,12 @@ def environment(codes, inputs=AC_INPUT, source=(SOURCE_OHMS, SOURCE_FARADS)):
         f"Cload load mid {LOAD_FARADS:g}",
         "",
         "* REFERENCE CURRENT",
-        "Iref refsup ref 1u",
+        reference,
         "Rref ref 0 10meg noisy=0",
         "Cref ref 0 1p",
         "",
         "* CODE PINS",
-        *(f"V{pin} {pin}_drive 0 {{{'vdd' if levels[pin] else '0'}}}\nR{pin} {pin}_drive {pin}_pin 1k"
+        *(f"V{pin} {pin}_drive 0 {up if levels[pin] else '{0}'}\nR{pin} {pin}_drive {pin}_pin 1k"
           for pin in CODE_PINS),
         "",
         "xdut vdd 0 ref in out " + " ".join(f"{pin}_pin" for pin in CODE_PINS) + " medtrimfilter",
@@ -144,16 +162,44 @@ def environment(codes, inputs=AC_INPUT, source=(SOURCE_OHMS, SOURCE_FARADS)):
     return "\n".join(lines) + "\n"
 
 
-def deck(setup, codes, analysis, inputs=AC_INPUT, title="medtrimfilter bench"):
+# OPERATING POINT
+# Newton alone missed the operating point at some cold corners and codes, and ngspice's transient-op
+# fallback then stopped with the quiet tap's 100 us filter still empty and the bias dead. The nodeset
+# puts vag, vagq and the two loop nodes at the divider tap. A run that still needed the fallback is refused,
+# and the operating point at every code set is checked in a run of its own, because ngspice runs an .op
+# written beside an .ac after it and from its state.
+NODESET = ".nodeset v(xdut.vag)={10/23*vdd} v(xdut.vagq)={10/23*vdd} v(xdut.m)={10/23*vdd} v(in)={10/23*vdd}"
+FALLBACK = "Transient op started"
+VAG_ALIVE = (0.40, 0.47)   # of vdd
+VAGQ_ALIVE = 0.02          # V from vag
+SUPPLY_ALIVE = 5e-6        # A, drawn from vdd
+
+
+def deck(setup, codes, analysis, inputs=AC_INPUT, title="medtrimfilter bench", power_up=None):
     includes = [setup.header, *setup.includes]
-    lines = [f"* {title} at {codes}", *(f'.include "{Path(path).resolve()}"' for path in includes), "",
-             environment(codes, inputs, setup.source), analysis.strip(), ".end"]
+    start = [] if power_up else [NODESET, ""]
+    lines = [f"* {title} at {codes}", f"* core from {setup.core_source()}",
+             *(f'.include "{Path(path).resolve()}"' for path in includes), "",
+             environment(codes, inputs, setup.source, power_up), *start, analysis.strip(), ".end"]
     return "\n".join(lines) + "\n"
+
+
+def check_operating_point(setup, codes):
+    """The operating point at the codes; codes with the bias distributor or the conveyors dead are refused."""
+    name = f"op_{codes.tag}"
+    analysis = ".save v(vdd) v(xdut.vag) v(xdut.vagq) i(vdd)\n.op"
+    point = plot(simulate(setup, name, deck(setup, codes, analysis, title="operating point")), "operating point", name)
+    vdd, vag, vagq = (point[vector][0].real for vector in ("v(vdd)", "v(xdut.vag)", "v(xdut.vagq)"))
+    supply = -point["i(vdd)"][0].real
+    if not VAG_ALIVE[0] <= vag / vdd <= VAG_ALIVE[1] or abs(vagq - vag) > VAGQ_ALIVE or supply < SUPPLY_ALIVE:
+        raise SimulationError(f"ngspice run {name} settled on a dead operating point: vag {vag / vdd:.4f} vdd, "
+                              f"vagq - vag {(vagq - vag) * 1e3:.1f} mV, supply {supply * 1e6:.2f} uA")
+    return point
 
 
 def simulate(setup, name, text):
     """Run one deck in the run folder and return its plots; any sign of a failed run raises."""
-    folder = Path(setup.folder)
+    folder = Path(setup.folder).resolve()
     deck_path, raw_path, log_path = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
     deck_path.write_text(text)
     raw_path.unlink(missing_ok=True)
@@ -169,9 +215,13 @@ def simulate(setup, name, text):
         reason = failures[0] if failures else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed in {name}: {reason[:160]}; see {log_path}")
     try:
-        return raw.read(raw_path)
+        plots = raw.read(raw_path)
     except raw.RawError as error:
         raise SimulationError(f"ngspice run {name}: {error}; see {log_path}") from None
+    if FALLBACK in text:
+        raise SimulationError(f"ngspice run {name} found no operating point by Newton and used its "
+                              f"transient-op fallback; see {log_path}")
+    return plots
 
 
 def plot(plots, prefix, name):

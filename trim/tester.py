@@ -1,6 +1,6 @@
 from . import measure
 from .procedure import Response
-from .testbench import deck, plot, simulate
+from .testbench import check_operating_point, deck, plot, simulate
 
 SWEEP = ".ac dec 100 2k 1meg"
 IDLE_STOP = 1e-3   # s, idle transient
@@ -37,9 +37,17 @@ def transient(setup, codes, name, inputs, stop, max_step, saves=("i(vout)",)):
 class SpiceTester:
     def __init__(self, setup):
         self.setup = setup
+        self.checked = set()
+
+    def alive(self, codes):
+        if codes not in self.checked:
+            check_operating_point(self.setup, codes)
+            self.checked.add(codes)
 
     def response(self, codes):
+        self.alive(codes)
         return Response(*measure.peak(*ac_response(self.setup, codes)))
 
     def offset(self, codes):
+        self.alive(codes)
         return end_average(idle(self.setup, codes), "i(vout)") * 1e9

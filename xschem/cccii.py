@@ -8,9 +8,9 @@ cell = Schematic("cccii", ["vdd", "vss", "ib", "y", "x", "z", "mp", "mn"], "xsch
 # Each Ib device is a series pair at L 10u, an effective L of 20u at the same W/L, because conveyor B's
 # Y current (source minus sink) reaches the output offset one to one. The pairs keep Vdsat near 0.1 V.
 pairs = [
-    ("nmos", "MB0", "ib", "ib", "Ib diode, 8 fingers of 6u", "48u", "8"),
-    ("nmos", "MB1", "gp", "ib", "Ib sink, Vdsat near 0.1 V at 1 uA for the Y window", "48u", "8"),
-    ("nmos", "MB2", "mb2_casc", "ib", "feeds the PMOS Ib reference", "48u", "8"),
+    ("nmos", "MB0", "ibl", "ibl", "Ib diode, 8 fingers of 6u", "48u", "8"),
+    ("nmos", "MB1", "gp", "ibl", "Ib sink, Vdsat near 0.1 V at 1 uA for the Y window", "48u", "8"),
+    ("nmos", "MB2", "mb2_casc", "ibl", "feeds the PMOS Ib reference", "48u", "8"),
     ("pmos", "MB3", "pb", "pb", "PMOS Ib diode, 16 fingers of 7u", "112u", "16"),
     ("pmos", "MB4", "gn", "pb", "plain Ib source, no cascode: drives a 1/gm node", "112u", "16"),
 ]
@@ -20,8 +20,11 @@ for kind, name, drain, gate, note, width, fingers in pairs:
     cell.add(kind, f"{name}A", [middle, gate, rail, rail], note, w=width, l="10u", ng=fingers)
     cell.add(kind, f"{name}B", [drain, gate, middle, rail], "upper half of the pair", w=width, l="10u", ng=fingers)
 
-# Without it MB2 ran 2 V above MB0 in drain voltage, and Y took the 1.25% excess of the PMOS copy.
-cell.add("nmos", "MB2C", ["pb", "y", "mb2_casc", "vss"], "cascode on Y: MB2 drain near MB0's", w="2u", l="2u")
+# Without the cascode MB2 ran 2 V above MB0 in drain voltage, and Y took the 1.25% excess of the PMOS copy.
+# Its gate sits one diode above MB0 and not on Y: with the gate on Y the conveyor latched with Y low and
+# sinking Ib, because Y of A is fed through the megohms of the quiet tap.
+cell.add("nmos", "MB0C", ["ib", "ib", "ibl", "vss"], "level shift diode, same size and current as MB2C", w="2u", l="2u")
+cell.add("nmos", "MB2C", ["pb", "ib", "mb2_casc", "vss"], "cascode: MB2 drain at MB0's", w="2u", l="2u")
 
 # TRANSLINEAR LOOP
 cell.add("nmos", "M1", ["gn", "gn", "y", "vss"], "Vov 0.25 V at 0.5 uA: Y window at the top code", w="1.5u", l="7u")

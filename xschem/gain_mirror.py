@@ -7,9 +7,10 @@ cell = Schematic("gain_mirror", ["vdd", "vss", "mp", "mn", "out", "g0", "g1", "g
 # FIXED COPY
 # Every device is built from the fingers of the conveyor's M5 (40 of 0.3u/5u) and M6 (a series pair of
 # 40 fingers of 0.3u/5u), because a 0.3u PMOS finger carries 1.5 times the current per width of a wide device.
-# k = (72 + code)/80: 0.9 at code 0, 1.0 at code 8, 1.09 at code 15. The top of the range is for the slow
-# corners, where the lead resistor with C2 leaves Q, and so the peak, lowest.
-cell.add("pmos", "MPF", ["out", "mp", "vdd", "vdd"], "36 of M5's 40 fingers", w="10.8u", l="5u", ng="36")
+# k = (32 + code)/40: 0.8 at code 0, 1.0 at code 8, 1.175 at code 15, in steps of one finger (2.5%). The
+# corners span about 13% of k, because the lead resistor with C2 returns more phase than the Z mirrors lose
+# where the MIM and rppd are high, and less where they are low.
+cell.add("pmos", "MPF", ["out", "mp", "vdd", "vdd"], "32 of M5's 40 fingers", w="9.6u", l="5u", ng="32")
 
 
 def stack(kind, name, bottom, drain, gate, count, width, note, fingers=1):
@@ -21,28 +22,21 @@ def stack(kind, name, bottom, drain, gate, count, width, note, fingers=1):
                  note if index == 0 else "", w=width, l="5u", ng=str(fingers))
 
 
-stack("nmos", "MNF", "vss", "out", "mn", 2, "10.8u", "36 of M6's 40 fingers, as a pair", fingers=36)
+stack("nmos", "MNF", "vss", "out", "mn", 2, "9.6u", "32 of M6's 40 fingers, as a pair", fingers=32)
 
-# P HALF SEGMENTS
-
-stack("pmos", "MP0", "vdd", "dp0", "mp", 2, "0.3u", "LSB: half a finger, two in series")
-stack("pmos", "MP1", "vdd", "dp1", "mp", 1, "0.3u", "2 LSB: one unit")
-for index in range(2):
-    stack("pmos", f"MP2{'AB'[index]}", "vdd", "dp2", "mp", 1, "0.3u", "4 LSB: two units")
-for index in range(4):
-    stack("pmos", f"MP3{'ABCD'[index]}", "vdd", "dp3", "mp", 1, "0.3u", "8 LSB: four units")
+# P SEGMENTS
 for bit in range(4):
+    fingers = 2 ** bit
+    stack("pmos", f"MP{bit}", "vdd", f"dp{bit}", "mp", 1, f"{0.3 * fingers:.1f}u", f"{fingers} LSB, {fingers} of M5's fingers",
+          fingers=fingers)
     cell.add("pmos", f"SP{bit}", ["out", f"gb{bit}", f"dp{bit}", "vdd"], "drain switch, on when g high", w="1u", l="0.45u")
 
-# N HALF SEGMENTS
+# N SEGMENTS
 # An N unit is a series pair of 0.3u/5u fingers, as in M6.
-stack("nmos", "MN0", "vss", "dn0", "mn", 4, "0.3u", "LSB: half a unit, four in series")
-stack("nmos", "MN1", "vss", "dn1", "mn", 2, "0.3u", "2 LSB: one unit")
-for index in range(2):
-    stack("nmos", f"MN2{'AB'[index]}", "vss", "dn2", "mn", 2, "0.3u", "4 LSB: two units")
-for index in range(4):
-    stack("nmos", f"MN3{'ABCD'[index]}", "vss", "dn3", "mn", 2, "0.3u", "8 LSB: four units")
 for bit in range(4):
+    fingers = 2 ** bit
+    stack("nmos", f"MN{bit}", "vss", f"dn{bit}", "mn", 2, f"{0.3 * fingers:.1f}u", f"{fingers} LSB, {fingers} pairs",
+          fingers=fingers)
     cell.add("nmos", f"SN{bit}", ["out", f"g{bit}", f"dn{bit}", "vss"], "drain switch", w="0.5u", l="0.45u")
 
 # CODE INVERTERS

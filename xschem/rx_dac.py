@@ -17,7 +17,7 @@ def branch(tag, fingers, drain, note):
         cell.add("nmos", f"M{tag.upper()}_{index + 1}", [f"{tag}_{index + 1}", "iref", source, "vss"],
                  note if index == 0 else "", w=f"{fingers}u", l="10u", ng=fingers)
     cell.add("nmos", f"M{tag.upper()}C", [drain, "iref", f"{tag}_{STACK}", "vss"],
-             "self-cascode top, 20u/2u per finger: low Vgs, high Rout", w=f"{20 * fingers}u", l="2u", ng=fingers)
+             "self-cascode top, two 10u/2u fingers a unit: low Vgs, high Rout", w=f"{20 * fingers}u", l="2u", ng=2 * fingers)
 
 
 # REFERENCE, 21 UNITS

@@ -88,7 +88,7 @@ N 20 1010 40 1010 {lab=ref_7}
 C {lab_pin.sym} 40 1010 0 0 {name=l30 lab=ref_7}
 N 20 980 40 980 {lab=vss}
 C {lab_pin.sym} 40 980 0 0 {name=l31 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MREFC model=sg13_hv_nmos spiceprefix=X ng=21 m=1 w=420u l=2u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MREFC model=sg13_hv_nmos spiceprefix=X ng=42 m=1 w=420u l=2u}
 N 540 -30 560 -30 {lab=iref}
 C {lab_pin.sym} 560 -30 0 0 {name=l32 lab=iref}
 N 500 0 480 0 {lab=iref}
@@ -97,7 +97,7 @@ N 540 30 560 30 {lab=ref_8}
 C {lab_pin.sym} 560 30 0 0 {name=l34 lab=ref_8}
 N 540 0 560 0 {lab=vss}
 C {lab_pin.sym} 560 0 0 0 {name=l35 lab=vss}
-T {self-cascode top, 20u/2u per finger: low Vgs, high Rout} 630 -20 0 0 0.18 0.18 {}
+T {self-cascode top, two 10u/2u fingers a unit: low Vgs, high Rout} 630 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 140 0 0 {name=MFIX_1 model=sg13_hv_nmos spiceprefix=X ng=20 m=1 w=20u l=10u}
 N 540 110 560 110 {lab=fix_1}
 C {lab_pin.sym} 560 110 0 0 {name=l36 lab=fix_1}
@@ -171,7 +171,7 @@ N 1060 30 1080 30 {lab=fix_7}
 C {lab_pin.sym} 1080 30 0 0 {name=l66 lab=fix_7}
 N 1060 0 1080 0 {lab=vss}
 C {lab_pin.sym} 1080 0 0 0 {name=l67 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 140 0 0 {name=MFIXC model=sg13_hv_nmos spiceprefix=X ng=20 m=1 w=400u l=2u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 140 0 0 {name=MFIXC model=sg13_hv_nmos spiceprefix=X ng=40 m=1 w=400u l=2u}
 N 1060 110 1080 110 {lab=swf}
 C {lab_pin.sym} 1080 110 0 0 {name=l68 lab=swf}
 N 1020 140 1000 140 {lab=iref}
@@ -180,7 +180,7 @@ N 1060 170 1080 170 {lab=fix_8}
 C {lab_pin.sym} 1080 170 0 0 {name=l70 lab=fix_8}
 N 1060 140 1080 140 {lab=vss}
 C {lab_pin.sym} 1080 140 0 0 {name=l71 lab=vss}
-T {self-cascode top, 20u/2u per finger: low Vgs, high Rout} 1150 120 0 0 0.18 0.18 {}
+T {self-cascode top, two 10u/2u fingers a unit: low Vgs, high Rout} 1150 120 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 280 0 0 {name=SF model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
 N 1060 250 1080 250 {lab=ib}
 C {lab_pin.sym} 1080 250 0 0 {name=l72 lab=ib}
@@ -264,7 +264,7 @@ N 1580 310 1600 310 {lab=seg0_7}
 C {lab_pin.sym} 1600 310 0 0 {name=l106 lab=seg0_7}
 N 1580 280 1600 280 {lab=vss}
 C {lab_pin.sym} 1600 280 0 0 {name=l107 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 420 0 0 {name=MSEG0C model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=20u l=2u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 420 0 0 {name=MSEG0C model=sg13_hv_nmos spiceprefix=X ng=2 m=1 w=20u l=2u}
 N 1580 390 1600 390 {lab=sw0}
 C {lab_pin.sym} 1600 390 0 0 {name=l108 lab=sw0}
 N 1540 420 1520 420 {lab=iref}
@@ -273,7 +273,7 @@ N 1580 450 1600 450 {lab=seg0_8}
 C {lab_pin.sym} 1600 450 0 0 {name=l110 lab=seg0_8}
 N 1580 420 1600 420 {lab=vss}
 C {lab_pin.sym} 1600 420 0 0 {name=l111 lab=vss}
-T {self-cascode top, 20u/2u per finger: low Vgs, high Rout} 1670 400 0 0 0.18 0.18 {}
+T {self-cascode top, two 10u/2u fingers a unit: low Vgs, high Rout} 1670 400 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 560 0 0 {name=S0 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
 N 1580 530 1600 530 {lab=ib}
 C {lab_pin.sym} 1600 530 0 0 {name=l112 lab=ib}
@@ -357,7 +357,7 @@ N 2100 590 2120 590 {lab=seg1_7}
 C {lab_pin.sym} 2120 590 0 0 {name=l146 lab=seg1_7}
 N 2100 560 2120 560 {lab=vss}
 C {lab_pin.sym} 2120 560 0 0 {name=l147 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 700 0 0 {name=MSEG1C model=sg13_hv_nmos spiceprefix=X ng=2 m=1 w=40u l=2u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 700 0 0 {name=MSEG1C model=sg13_hv_nmos spiceprefix=X ng=4 m=1 w=40u l=2u}
 N 2100 670 2120 670 {lab=sw1}
 C {lab_pin.sym} 2120 670 0 0 {name=l148 lab=sw1}
 N 2060 700 2040 700 {lab=iref}
@@ -366,7 +366,7 @@ N 2100 730 2120 730 {lab=seg1_8}
 C {lab_pin.sym} 2120 730 0 0 {name=l150 lab=seg1_8}
 N 2100 700 2120 700 {lab=vss}
 C {lab_pin.sym} 2120 700 0 0 {name=l151 lab=vss}
-T {self-cascode top, 20u/2u per finger: low Vgs, high Rout} 2190 680 0 0 0.18 0.18 {}
+T {self-cascode top, two 10u/2u fingers a unit: low Vgs, high Rout} 2190 680 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 840 0 0 {name=S1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
 N 2100 810 2120 810 {lab=ib}
 C {lab_pin.sym} 2120 810 0 0 {name=l152 lab=ib}
@@ -450,7 +450,7 @@ N 2620 870 2640 870 {lab=seg2_7}
 C {lab_pin.sym} 2640 870 0 0 {name=l186 lab=seg2_7}
 N 2620 840 2640 840 {lab=vss}
 C {lab_pin.sym} 2640 840 0 0 {name=l187 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 980 0 0 {name=MSEG2C model=sg13_hv_nmos spiceprefix=X ng=4 m=1 w=80u l=2u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 980 0 0 {name=MSEG2C model=sg13_hv_nmos spiceprefix=X ng=8 m=1 w=80u l=2u}
 N 2620 950 2640 950 {lab=sw2}
 C {lab_pin.sym} 2640 950 0 0 {name=l188 lab=sw2}
 N 2580 980 2560 980 {lab=iref}
@@ -459,7 +459,7 @@ N 2620 1010 2640 1010 {lab=seg2_8}
 C {lab_pin.sym} 2640 1010 0 0 {name=l190 lab=seg2_8}
 N 2620 980 2640 980 {lab=vss}
 C {lab_pin.sym} 2640 980 0 0 {name=l191 lab=vss}
-T {self-cascode top, 20u/2u per finger: low Vgs, high Rout} 2710 960 0 0 0.18 0.18 {}
+T {self-cascode top, two 10u/2u fingers a unit: low Vgs, high Rout} 2710 960 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 0 0 0 {name=S2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
 N 3140 -30 3160 -30 {lab=ib}
 C {lab_pin.sym} 3160 -30 0 0 {name=l192 lab=ib}
@@ -543,7 +543,7 @@ N 3660 30 3680 30 {lab=seg3_7}
 C {lab_pin.sym} 3680 30 0 0 {name=l226 lab=seg3_7}
 N 3660 0 3680 0 {lab=vss}
 C {lab_pin.sym} 3680 0 0 0 {name=l227 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3640 140 0 0 {name=MSEG3C model=sg13_hv_nmos spiceprefix=X ng=8 m=1 w=160u l=2u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 140 0 0 {name=MSEG3C model=sg13_hv_nmos spiceprefix=X ng=16 m=1 w=160u l=2u}
 N 3660 110 3680 110 {lab=sw3}
 C {lab_pin.sym} 3680 110 0 0 {name=l228 lab=sw3}
 N 3620 140 3600 140 {lab=iref}
@@ -552,7 +552,7 @@ N 3660 170 3680 170 {lab=seg3_8}
 C {lab_pin.sym} 3680 170 0 0 {name=l230 lab=seg3_8}
 N 3660 140 3680 140 {lab=vss}
 C {lab_pin.sym} 3680 140 0 0 {name=l231 lab=vss}
-T {self-cascode top, 20u/2u per finger: low Vgs, high Rout} 3750 120 0 0 0.18 0.18 {}
+T {self-cascode top, two 10u/2u fingers a unit: low Vgs, high Rout} 3750 120 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3640 280 0 0 {name=S3 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
 N 3660 250 3680 250 {lab=ib}
 C {lab_pin.sym} 3680 250 0 0 {name=l232 lab=ib}
@@ -636,7 +636,7 @@ N 4180 310 4200 310 {lab=seg4_7}
 C {lab_pin.sym} 4200 310 0 0 {name=l266 lab=seg4_7}
 N 4180 280 4200 280 {lab=vss}
 C {lab_pin.sym} 4200 280 0 0 {name=l267 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4160 420 0 0 {name=MSEG4C model=sg13_hv_nmos spiceprefix=X ng=16 m=1 w=320u l=2u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4160 420 0 0 {name=MSEG4C model=sg13_hv_nmos spiceprefix=X ng=32 m=1 w=320u l=2u}
 N 4180 390 4200 390 {lab=sw4}
 C {lab_pin.sym} 4200 390 0 0 {name=l268 lab=sw4}
 N 4140 420 4120 420 {lab=iref}
@@ -645,7 +645,7 @@ N 4180 450 4200 450 {lab=seg4_8}
 C {lab_pin.sym} 4200 450 0 0 {name=l270 lab=seg4_8}
 N 4180 420 4200 420 {lab=vss}
 C {lab_pin.sym} 4200 420 0 0 {name=l271 lab=vss}
-T {self-cascode top, 20u/2u per finger: low Vgs, high Rout} 4270 400 0 0 0.18 0.18 {}
+T {self-cascode top, two 10u/2u fingers a unit: low Vgs, high Rout} 4270 400 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4160 560 0 0 {name=S4 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
 N 4180 530 4200 530 {lab=ib}
 C {lab_pin.sym} 4200 530 0 0 {name=l272 lab=ib}
@@ -729,7 +729,7 @@ N 4700 590 4720 590 {lab=seg5_7}
 C {lab_pin.sym} 4720 590 0 0 {name=l306 lab=seg5_7}
 N 4700 560 4720 560 {lab=vss}
 C {lab_pin.sym} 4720 560 0 0 {name=l307 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4680 700 0 0 {name=MSEG5C model=sg13_hv_nmos spiceprefix=X ng=32 m=1 w=640u l=2u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4680 700 0 0 {name=MSEG5C model=sg13_hv_nmos spiceprefix=X ng=64 m=1 w=640u l=2u}
 N 4700 670 4720 670 {lab=sw5}
 C {lab_pin.sym} 4720 670 0 0 {name=l308 lab=sw5}
 N 4660 700 4640 700 {lab=iref}
@@ -738,7 +738,7 @@ N 4700 730 4720 730 {lab=seg5_8}
 C {lab_pin.sym} 4720 730 0 0 {name=l310 lab=seg5_8}
 N 4700 700 4720 700 {lab=vss}
 C {lab_pin.sym} 4720 700 0 0 {name=l311 lab=vss}
-T {self-cascode top, 20u/2u per finger: low Vgs, high Rout} 4790 680 0 0 0.18 0.18 {}
+T {self-cascode top, two 10u/2u fingers a unit: low Vgs, high Rout} 4790 680 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4680 840 0 0 {name=S5 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
 N 4700 810 4720 810 {lab=ib}
 C {lab_pin.sym} 4720 810 0 0 {name=l312 lab=ib}

@@ -24,7 +24,8 @@ Rs4 s4 vss 10meg
 Rs5 s5 vss 10meg
 Rref iref vss 100k
 Idd vdd vss {standin_idd}
-Eag ag vss vdd vss 0.45
+Eag vag vss vdd vss 0.45
+Eagq vagq vss vdd vss 0.45
 
 * CODES
 Brx rx vss V = u(v(r0,vss)-0.5*v(vdd,vss)) + 2*u(v(r1,vss)-0.5*v(vdd,vss)) + 4*u(v(r2,vss)-0.5*v(vdd,vss))
@@ -40,12 +41,12 @@ Bk k vss V = (69+v(gc,vss))/81*(1+standin_kr*(v(rx,vss)-22))
 * TWO-INTEGRATOR LOOP
 C1 iin vss {standin_c1}
 C2 m vss {standin_c2}
-Bxa iin ag I = v(gm,vss)*v(iin,ag)
-Bza ag m I = v(gm,vss)*v(iin,ag)
-Bxb iin ag I = v(gm,vss)*v(m,ag)
+Bxa iin vag I = v(gm,vss)*v(iin,vag)
+Bza vag m I = v(gm,vss)*v(iin,vag)
+Bxb iin vag I = v(gm,vss)*v(m,vag)
 
 * OUTPUT, OFFSET AND NOISE
-Bout vss iout I = -v(k,vss)*v(gm,vss)*v(iin,ag)*(1+v(gm,vss)*v(iin,ag)/standin_i2) + standin_ofs + 2n*v(sc,vss)
+Bout vss iout I = -v(k,vss)*v(gm,vss)*v(iin,vag)*(1+v(gm,vss)*v(iin,vag)/standin_i2) + standin_ofs + 2n*v(sc,vss)
 Rnoise z vss {standin_rn}
 Gnoise vss iout z vss {standin_gn}
 .ends

@@ -1,0 +1,39 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from layout.rules import LayoutError, measure_file, report  # noqa: E402
+
+CORE = Path("build/core.gds")
+TOP = "core"
+
+
+def check_netlist():
+    # The figures come from the GDS alone, so the netlist that signoff hands over is read to tie them to its cell.
+    name = os.environ.get("SIGNOFF_NETLIST")
+    if not name:
+        raise LayoutError("SIGNOFF_NETLIST is not set")
+    try:
+        text = Path(name).read_text()
+    except OSError as error:
+        raise LayoutError(f"{name}: unreadable ({error})") from None
+    if not re.search(rf"^\s*\.subckt\s+{TOP}\s", text, re.IGNORECASE | re.MULTILINE):
+        raise LayoutError(f"{name}: no subcircuit {TOP}")
+
+
+def main():
+    try:
+        check_netlist()
+        figures = measure_file(CORE, TOP)
+    except LayoutError as error:
+        print(f"rules: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(report(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
