@@ -3,6 +3,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/bias_dist.spice
+.include ../build/cccii.spice
 .param vdd=3.3
 .option method=gear reltol=1e-5
 
@@ -23,11 +24,16 @@ xnofs iref_ofs iref_ofs 0 0 sg13_hv_nmos w=1u l=10u
 xna iba iba 0 0 sg13_hv_nmos w=2u l=5u
 xnb ibb ibb 0 0 sg13_hv_nmos w=2u l=5u
 
-* CONVEYOR B X PORT AND CONVEYOR A Y INPUT
-rx vag nx 130k
-vx nx 0 {0.435*vdd}
-cx vag 0 0.5p
-iy vagq 0 3n
+* CONVEYOR B AS IN THE FILTER
+* X on vag, Y held at the analog ground in place of node m, Z into a held node in place of n, and
+* Ib at its typical 0.5 uA from a cascoded mirror output.
+ibconv vdd ibconv 0.5u
+ribconv ibconv 0 1g
+cibconv ibconv 0 0.1p
+vyconv yconv 0 {0.435*vdd}
+vzconv zconv 0 {vdd/2}
+xconv vdd 0 ibconv yconv vag zconv mpconv mnconv cccii
+cwire vag 0 0.2p
 
 * LOAD STEP, 10 ns EDGES
 istep 0 vag dc 0 ac 1 pwl(0 0 10u 0 10.01u 1u 30u 1u 30.01u 0)
@@ -81,9 +87,9 @@ end
 echo "vag_overshoot_pct = $&worst"
 echo "vag_settle_us = $&settle"
 
-* The AC run takes out the conveyor's own 130k, so that the figure is the
-* cell's output impedance alone.
-alter rx 1e12
+* The AC run turns the conveyor's Ib off, so that its X port no longer
+* conducts and the figure is the cell's output impedance alone.
+alter ibconv dc=0
 ac dec 100 1k 1meg
 meas ac zrout find vm(vag) at=50k
 meas ac zmax max vm(vag) from=1k to=200k
