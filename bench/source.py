@@ -24,7 +24,7 @@ def measure(setup, result, progress):
     found = {}
     for case, source in CASES.items():
         driver = dataclasses.replace(setup, source=source)
-        found[case] = SpiceTester(driver).response(result.codes)
+        found[case] = SpiceTester(driver, case).response(result.codes)
         progress(f"driver {source[0]} {source[1]}: {found[case]}")
     return {
         "gain_at_3meg_db": found["limit"].gain_db - trimmed.gain_db,

@@ -177,3 +177,9 @@ def test_operating_bench_refuses_a_sweep_without_a_window_edge(project):
     code, stdout, stderr = project.bench("operating")
     assert code != 0 and stdout == ""
     assert "stays within" in stderr
+
+
+def test_source_bench_keeps_every_driver_case(project):
+    run(project, "source")
+    for case in ("limit", "low_r", "more_c", "much_c"):
+        assert list(project.folder.glob(f"ac_{case}_*.raw")), case

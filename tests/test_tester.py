@@ -87,3 +87,14 @@ def test_command_line_garbled(tmp_path, mode):
     code, stdout, stderr = command_line(tmp_path, environ=fake_ngspice(tmp_path, mode))
     assert code == 1 and stdout == ""
     assert stderr.startswith("trim: ") and "r22 g8 s+0" in stderr
+
+
+def test_command_line_with_a_relative_folder(tmp_path):
+    netlist = tmp_path / "standin.spice"
+    netlist.write_text(STANDIN.read_text())
+    header = write_header(tmp_path)
+    environ = os.environ | {"PYTHONPATH": str(ROOT)}
+    done = subprocess.run([sys.executable, "-m", "trim", "--header", str(header), "--netlist", str(netlist),
+                           "--folder", "build/x"], cwd=tmp_path, capture_output=True, text=True, env=environ, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert list((tmp_path / "build/x").glob("ac_*.raw"))

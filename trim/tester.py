@@ -35,9 +35,10 @@ def transient(setup, codes, name, inputs, stop, max_step, saves=("i(vout)",)):
 
 
 class SpiceTester:
-    def __init__(self, setup):
+    def __init__(self, setup, label=""):
         self.setup = setup
         self.checked = set()
+        self.label = f"{label}_" if label else ""  # keeps the decks of several testers in one folder apart
 
     def alive(self, codes):
         if codes not in self.checked:
@@ -46,8 +47,8 @@ class SpiceTester:
 
     def response(self, codes):
         self.alive(codes)
-        return Response(*measure.peak(*ac_response(self.setup, codes)))
+        return Response(*measure.peak(*ac_response(self.setup, codes, f"ac_{self.label}{codes.tag}")))
 
     def offset(self, codes):
         self.alive(codes)
-        return end_average(idle(self.setup, codes), "i(vout)") * 1e9
+        return end_average(idle(self.setup, codes, name=f"idle_{self.label}{codes.tag}"), "i(vout)") * 1e9
