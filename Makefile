@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all schematics layout trim plots test pytest signoff clean
+.PHONY: all schematics layout trim plots crossings test pytest signoff clean
 
 all: $(NETLISTS)
 
@@ -45,6 +45,11 @@ build/core_lvs.spice: netlist/core.spice build/cccii.spice build/gain_mirror.spi
 # TRIM AND TESTS
 trim: all
 	$(PYTHON) -m trim --corner tt
+
+# The trim and each block's shortest bench at the crossings of the ranges, outside CI.
+crossings: all layout
+	@mkdir -p build
+	$(PYTHON) bench/crossings.py > build/crossings.log; status=$$?; cat build/crossings.log; exit $$status
 
 # The datasheet's plot: five trims outside CI, about 3 minutes.
 plots: all

@@ -389,7 +389,7 @@ proc draw {} {
 
 namespace eval gain {
 
-variable fixed 32   ;# fingers of MPF, and of MNFA and MNFB each
+variable fixed 34   ;# fingers of MPF, and of MNFA and MNFB each
 variable pitch 5.38
 variable x0 2.15
 variable width 0
@@ -543,14 +543,17 @@ proc draw {} {
 
     # ROW CONTENTS
     # MNFA and MNFB fill four-finger units vss-mid-out-mid as M6 in the
-    # conveyor, half of them in each row. Each N segment is built from the
+    # conveyor, split over the two rows. Each N segment is built from the
     # same units with a mid node of its own. The binary segments sit at the
     # left ends, and MN0 and MP0 of one finger end their rows on their own
-    # drains, so those row ends have no dummy.
-    if {$fixed % 4} {error "fixed count $fixed does not fill whole units in two rows"}
-    set quarter [expr {$fixed / 4}]
-    set row1 [concat {vss vss} [units m3 dn3 4] [units mid out $quarter] vss]
-    set row2 [concat {dn0 - vss} [units m1 dn1 1] [units m2 dn2 2] [units mid out $quarter] vss]
+    # drains, so those row ends have no dummy. An odd unit goes to the second
+    # row, whose binary segments are three columns shorter.
+    if {$fixed % 2} {error "fixed count $fixed does not fill whole units"}
+    set fixed_units [expr {$fixed / 2}]
+    set row1_units [expr {$fixed_units / 2}]
+    set row1 [concat {vss vss} [units m3 dn3 4] [units mid out $row1_units] vss]
+    set row2 [concat {dn0 - vss} [units m1 dn1 1] [units m2 dn2 2] \
+        [units mid out [expr {$fixed_units - $row1_units}]] vss]
     set prow {dp0 vdd dp1 vdd}
     foreach {net count} [list dp2 2 dp3 4 out [expr {$fixed / 2}]] {
         for {set k 0} {$k < $count} {incr k} {lappend prow $net vdd}

@@ -20,7 +20,7 @@ xc2a mc vss cap_cmim w=70.7u l=70.7u
 xc2b mc vss cap_cmim w=70.7u l=70.7u
 
 * The phase lag of the Z mirrors at 50 kHz, with the drawn core's wiring on mp and mn, raises Q to 2.46
-* at tt. 20 kOhm in series with C2 puts a zero near 530 kHz that returns most of that phase: Q 1.90 to
-* 2.17 over the five corners on the extracted core (trim at each corner, 2026-12-24).
-xrz m mc vss rppd w=1u l=76u b=0
+* at tt. 23 kOhm in series with C2 puts a zero near 460 kHz that returns most of that phase. It sits
+* a little past the value that centres Q, so that the gain trim has codes to spare at both ends.
+xrz m mc vss rppd w=1u l=87u b=0
 .ends medtrimfilter

@@ -7,10 +7,10 @@ cell = Schematic("gain_mirror", ["vdd", "vss", "mp", "mn", "out", "g0", "g1", "g
 # FIXED COPY
 # Every device is built from the fingers of the conveyor's M5 (40 of 0.3u/5u) and M6 (a series pair of
 # 40 fingers of 0.3u/5u), because a 0.3u PMOS finger carries 1.5 times the current per width of a wide device.
-# k = (32 + code)/40: 0.8 at code 0, 1.0 at code 8, 1.175 at code 15, in steps of one finger (2.5%). The
-# corners span about 13% of k, because the lead resistor with C2 returns more phase than the Z mirrors lose
-# where the MIM and rppd are high, and less where they are low.
-cell.add("pmos", "MPF", ["out", "mp", "vdd", "vdd"], "32 of M5's 40 fingers", w="9.6u", l="5u", ng="32")
+# k = (34 + code)/40: 0.85 at code 0, 1.0 at code 6, 1.225 at code 15, in steps of one finger. The corners
+# span about 13% of k, because the lead resistor with C2 returns more phase than the Z mirrors lose where
+# the MIM and rppd are high, and less where they are low. 34 fixed fingers keep the first step at 2.9%.
+cell.add("pmos", "MPF", ["out", "mp", "vdd", "vdd"], "34 of M5's 40 fingers", w="10.2u", l="5u", ng="34")
 
 
 def stack(kind, name, bottom, drain, gate, count, width, note, fingers=1):
@@ -22,7 +22,7 @@ def stack(kind, name, bottom, drain, gate, count, width, note, fingers=1):
                  note if index == 0 else "", w=width, l="5u", ng=str(fingers))
 
 
-stack("nmos", "MNF", "vss", "out", "mn", 2, "9.6u", "32 of M6's 40 fingers, as a pair", fingers=32)
+stack("nmos", "MNF", "vss", "out", "mn", 2, "10.2u", "34 of M6's 40 fingers, as a pair", fingers=34)
 
 # P SEGMENTS
 for bit in range(4):

@@ -14,7 +14,7 @@ C {iopin.sym} -400 -50 0 0 {name=p5 lab=g0}
 C {iopin.sym} -400 -20 0 0 {name=p6 lab=g1}
 C {iopin.sym} -400 10 0 0 {name=p7 lab=g2}
 C {iopin.sym} -400 40 0 0 {name=p8 lab=g3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPF model=sg13_hv_pmos spiceprefix=X ng=32 m=1 w=9.6u l=5u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPF model=sg13_hv_pmos spiceprefix=X ng=34 m=1 w=10.2u l=5u}
 N 20 30 40 30 {lab=out}
 C {lab_pin.sym} 40 30 0 0 {name=l0 lab=out}
 N -20 0 -40 0 {lab=mp}
@@ -23,8 +23,8 @@ N 20 -30 40 -30 {lab=vdd}
 C {lab_pin.sym} 40 -30 0 0 {name=l2 lab=vdd}
 N 20 0 40 0 {lab=vdd}
 C {lab_pin.sym} 40 0 0 0 {name=l3 lab=vdd}
-T {32 of M5's 40 fingers} 110 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MNFA model=sg13_hv_nmos spiceprefix=X ng=32 m=1 w=9.6u l=5u}
+T {34 of M5's 40 fingers} 110 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MNFA model=sg13_hv_nmos spiceprefix=X ng=34 m=1 w=10.2u l=5u}
 N 20 110 40 110 {lab=MNF_t1}
 C {lab_pin.sym} 40 110 0 0 {name=l4 lab=MNF_t1}
 N -20 140 -40 140 {lab=mn}
@@ -33,8 +33,8 @@ N 20 170 40 170 {lab=vss}
 C {lab_pin.sym} 40 170 0 0 {name=l6 lab=vss}
 N 20 140 40 140 {lab=vss}
 C {lab_pin.sym} 40 140 0 0 {name=l7 lab=vss}
-T {32 of M6's 40 fingers, as a pair} 110 120 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=MNFB model=sg13_hv_nmos spiceprefix=X ng=32 m=1 w=9.6u l=5u}
+T {34 of M6's 40 fingers, as a pair} 110 120 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=MNFB model=sg13_hv_nmos spiceprefix=X ng=34 m=1 w=10.2u l=5u}
 N 20 250 40 250 {lab=out}
 C {lab_pin.sym} 40 250 0 0 {name=l8 lab=out}
 N -20 280 -40 280 {lab=mn}
