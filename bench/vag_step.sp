@@ -30,7 +30,8 @@ xnb ibb ibb 0 0 sg13_hv_nmos w=2u l=5u
 ibconv vdd ibconv 0.5u
 ribconv ibconv 0 1g
 cibconv ibconv 0 0.1p
-vyconv yconv 0 {0.435*vdd}
+vyfix yfix 0 {0.435*vdd}
+eyconv yconv yfix vag yfix 0
 vzconv zconv 0 {vdd/2}
 xconv vdd 0 ibconv yconv vag zconv mpconv mnconv cccii
 cwire vag 0 0.2p
@@ -87,9 +88,11 @@ end
 echo "vag_overshoot_pct = $&worst"
 echo "vag_settle_us = $&settle"
 
-* The AC run turns the conveyor's Ib off, so that its X port no longer
-* conducts and the figure is the cell's output impedance alone.
-alter ibconv dc=0
+* For the AC run the conveyor's Y follows vag, so that its X port carries
+* no current and the figure is the cell's output impedance with the
+* conveyor's capacitance on it. Turning the conveyor's Ib off instead left
+* ngspice without an operating point at slow_cold.
+alter eyconv gain=1
 ac dec 100 1k 1meg
 meas ac zrout find vm(vag) at=50k
 meas ac zmax max vm(vag) from=1k to=200k

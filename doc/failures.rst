@@ -60,6 +60,42 @@ Gain code at the end of its range
    the fast ones, and the peak gain follows Q. The fixed output copy went from 35 to 36 fingers, so
    k = (72 + code)/80, and the slow corners now trim at code 14 and the fast ones at code 2.
 
+Z mirrors outside the kit's finger limits
+   The Z mirrors and the gain mirror's N copies used 0.2 um fingers, and the Ib devices 12 and 14 um
+   fingers, outside the 0.30 to 10 um that the kit's PCells draw. At 0.3u/10u the mirror pole fell and
+   the Z outputs lagged by 5 degrees at 50 kHz, against 4 degrees before. The mirrors are 40 fingers of
+   0.3u/5u (2.5 degrees in a scratch AC deck of one conveyor and the gain mirror at tt), and the Ib
+   devices 6 um (NMOS) and 7 um (PMOS) fingers. ``tests/test_devices.py`` now reads every netlisted
+   sg13_hv device against the kit's PCell table.
+
+Y current of conveyor A lifted vag
+   MB2 fed the PMOS Ib diode from a drain 2 V above MB0's, so the PMOS copy into the loop ran 1.25%
+   above the sink, and A's Y sourced the difference into the quiet tap. vag sat at 0.4457 vdd in the
+   whole filter at tt. A cascode on MB2 holds its drain at MB0's level. Its gate was first tied to Y,
+   which latched the conveyor: with Y low the cascode was off, the PMOS copy stopped, and Y sank the
+   whole Ib through the megohms of the quiet tap. The gate now sits on a diode stacked on MB0 (MB0C).
+   vag is 0.434 to 0.436 vdd in the whole filter at Rx codes 0 and 63 (bench operating, tt, schematic
+   core, 2026-12-24).
+
+Dead bias from ngspice's transient-op fallback
+   At slow_cold and fast_cold, at some Rx codes, Newton and both stepping methods failed, and the
+   transient-op fallback returned a state with the bias distributor dead (vag near 0 V, 2 uA from vdd).
+   It was no DC solution: a 3 ms transient from it recovered to vag at 0.438 vdd. The trim then met a
+   response without a peak. Every whole-filter deck now sets vag, vagq, m and n to the divider tap
+   with a nodeset, a run whose log shows the fallback is refused, and each code set gets an operating
+   point run of its own that refuses a dead bias. An .op written beside an .ac cannot serve, because
+   ngspice runs it after the .ac and from its state.
+
+Gain range after the core was drawn
+   The drawn core put 540 fF on A's mn line and 245 fF on mp against the 25 fF estimated, and the lead
+   resistor had to return more phase. The resistor with C2 anti-tracks the mirror lag over the corners
+   (more lead where the MIM and rppd are high, while the lag is lowest there), so the gain needed k from
+   0.90 at the fast corners to 1.05 at the slow ones, 13%, against the 19% that half-finger steps
+   cover. One-finger steps with 32 fixed fingers made the first step 3.1%, over the 3% row
+   ``gain_step``. The fixed copy is 34 fingers (first step 2.9%) and the lead resistor 23 kOhm, which
+   puts the corners at gain codes 3 to 9 of 0 to 15 with Q from 1.85 to 2.12 (trim on the extracted
+   core at each corner, 2026-12-24).
+
 MIM units over the kit's area limit
    C1 and C2 were first drawn from 100u x 100u units, above the 5625 um2 that rule MIM.g allows for
    one MIM. They are now 70.7u x 70.7u units of 7.5 pF, eight for C1 and two for C2.
