@@ -51,9 +51,11 @@ crossings: all layout
 	@mkdir -p build
 	$(PYTHON) bench/crossings.py > build/crossings.log; status=$$?; cat build/crossings.log; exit $$status
 
-# The datasheet's plot: five trims outside CI, about 3 minutes.
-plots: all
+# The datasheet's plots: five trims on the extracted core and the layout picture, outside CI.
+plots: all layout
+	signoff extract signoff/core.toml
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/layout_plot.py
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

@@ -29,6 +29,8 @@ def measure(setup, result, progress):
         "offset_untrimmed_na": abs(result.offset_untrimmed_na),
         "rx_code": codes.rx,
         "gain_code": codes.gain,
+        "gain_spare_low": codes.gain - GAIN_CODES.start,
+        "gain_spare_high": GAIN_CODES.stop - 1 - codes.gain,
         "ofs_code": codes.offset,
         "f0_per_gain_step_pct": (f0_high / f0_low - 1) * 100,
         "gain_per_rx_step_db": gain_after - gain_before,

@@ -131,6 +131,13 @@ vag noise
    The first 10u/2u input pair of the vag amplifier gave 101 nV/sqrt(Hz) at 10 kHz. A 20u/4u pair,
    a 1.5 uA tail and a 4.95 MOhm filter resistor bring it to 71 nV at tt.
 
+vag impedance read with a dead bias
+   With conveyor B as the vag_step deck's load in place of 130 kOhm to an ideal source, the deck turned
+   the conveyor's Ib off for its AC run. At -20 C ngspice then found no operating point, and its
+   fallback left the vag driver off: 55 kOhm at slow_cold. The conveyor's Y now follows vag for the AC
+   run, so its X port carries no current while it stays biased (762 Ohm at slow_cold, bench vag_step,
+   2026-12-24).
+
 Loop-bias mirror headroom
    A single 0.5u/10u diode for the PMOS cascode bias left the Ib mirror 0.27 V at 1 uA, which is not
    saturated at slow_cold. A two-device stack gives at least 2.45 V of compliance.

@@ -8,8 +8,8 @@ from conftest import BOLTZMANN, STANDIN, Project, StandIn, fake_ngspice, figures
 from trim import measure
 from trim.testbench import Codes
 
-TRIM_FIGURES = ["f0_khz", "q", "gain_db", "offset_na", "offset_untrimmed_na", "rx_code", "gain_code", "ofs_code",
-                "f0_per_gain_step_pct", "gain_per_rx_step_db"]
+TRIM_FIGURES = ["f0_khz", "q", "gain_db", "offset_na", "offset_untrimmed_na", "rx_code", "gain_code", "gain_spare_low",
+                "gain_spare_high", "ofs_code", "f0_per_gain_step_pct", "gain_per_rx_step_db"]
 
 
 def run(project, name):
@@ -24,6 +24,7 @@ def test_trim_bench_known_answers(project, standin):
     assert list(found) == TRIM_FIGURES
     codes = standin.codes()
     assert (found["rx_code"], found["gain_code"], found["ofs_code"]) == (codes.rx, codes.gain, codes.offset)
+    assert (found["gain_spare_low"], found["gain_spare_high"]) == (codes.gain, 15 - codes.gain)
     assert codes.offset < 0 and codes.rx != 22 and codes.gain != 8
 
     f0, q, gain = standin.peak(codes)
