@@ -3,14 +3,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import numpy as np  # noqa: E402
+
 from trim.measure import MeasureError, window_edges  # noqa: E402
 from trim.raw import RawError  # noqa: E402
 from trim.testbench import Codes, Setup, SimulationError, check_operating_point, deck, plot, simulate  # noqa: E402
 
 CODES = (Codes(0, 8, 0), Codes(63, 8, 0))
-SWEEP = 20e-6   # A, input current either way
-STEP = 20e-9
-N_LIMIT = 5e-3  # V, node n off its rest value
+SLOPE_SWEEP = 0.5e-6  # A either way, for Rx of conveyor B
+ROOM_CAP = 0.45       # V, swing of m either way at the sweep's ends
+POINTS = 45           # a side
+N_LIMIT = 5e-3        # V, node n off its rest value
 
 
 def window(setup, codes):
@@ -21,10 +24,26 @@ def window(setup, codes):
     # At DC node m carries no current, so A's X current is zero and n rests at vagq. The input current
     # then flows through B's Z and X, and m moves by Rx_B times it. Where B's Y window ends, B can no
     # longer take the current and n leaves its rest value.
-    name = f"window_{codes.tag}"
-    analysis = f".save v(in) v(xdut.m)\n.dc Iin1 {-SWEEP:g} {SWEEP:g} {STEP:g}"
-    sweep = plot(simulate(setup, name, deck(setup, codes, analysis, title="Y window at DC")), "dc", name)
-    edges = window_edges(sweep.scale.real, sweep["v(in)"].real, sweep["v(xdut.m)"].real, N_LIMIT)
+    # Past the window's edge every DC point needs gmin stepping or worse, so the sweep is sized from
+    # Rx_B to end at a swing of 450 mV either way. A side that holds to the end reads 450 mV, a bound.
+    name = f"slope_{codes.tag}"
+    analysis = f".save v(xdut.m)\n.dc Iin1 {-SLOPE_SWEEP:g} {SLOPE_SWEEP:g} {SLOPE_SWEEP / 10:g}"
+    slope = plot(simulate(setup, name, deck(setup, codes, analysis, title="Rx of conveyor B at DC")), "dc", name)
+    rx = abs(float(np.polyfit(slope.scale.real, slope["v(xdut.m)"].real, 1)[0]))
+    if not 10e3 < rx < 1e6:
+        raise MeasureError(f"{name}: node m moves {rx:.4g} Ohm times the input current, no conveyor's Rx")
+
+    # Each side is swept from 0 outward, because ngspice finds no operating point at the far end.
+    halves = []
+    for side, sign in (("low", -1), ("high", 1)):
+        name = f"window_{side}_{codes.tag}"
+        end = sign * ROOM_CAP / rx
+        analysis = f".save v(in) v(xdut.m)\n.dc Iin1 0 {end:.6g} {end / POINTS:.6g}"
+        halves.append(plot(simulate(setup, name, deck(setup, codes, analysis, title="Y window at DC")), "dc", name))
+    current = np.concatenate((halves[0].scale.real[:0:-1], halves[1].scale.real))
+    node_n = np.concatenate((halves[0]["v(in)"].real[:0:-1], halves[1]["v(in)"].real))
+    node_m = np.concatenate((halves[0]["v(xdut.m)"].real[:0:-1], halves[1]["v(xdut.m)"].real))
+    edges = window_edges(current, node_n, node_m, N_LIMIT, ends=True)
     low, high = min(edges), max(edges)
     if not low < vag < high:
         raise MeasureError(f"{name}: the window of m, {low:.4f} to {high:.4f} V, does not hold vag at {vag:.4f} V")

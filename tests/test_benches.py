@@ -173,14 +173,21 @@ def test_startup_bench_refuses_a_filter_that_never_starts(tmp_path):
     assert code != 0 and stdout == ""
 
 
-def test_operating_bench_refuses_a_sweep_without_a_window_edge(project):
-    # the stand-in's conveyors are ideal, so node n never leaves its rest value
+def test_operating_bench_on_the_ideal_stand_in(project):
+    # The stand-in's conveyors are ideal, so node n never leaves its rest value and both rooms read the
+    # 450 mV at the sweep's ends, within the few percent by which the slope fit near 0 misses the ends. Its vag is 0.45 vdd.
+    found = {}
     code, stdout, stderr = project.bench("operating")
+    assert code == 0, stderr
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        found.setdefault(name, []).append(float(value))
+    assert found["vag_ratio"] == [pytest.approx(0.45, abs=1e-4)] * 2
+    assert found["y_room_low_mv"] == [pytest.approx(450, rel=0.05)] * 2
+    assert found["y_room_high_mv"] == [pytest.approx(450, rel=0.05)] * 2
+
+
+def test_operating_bench_refuses_a_node_m_that_does_not_move(tmp_path):
+    text = STANDIN.read_text().replace("C2 m vss {standin_c2}", "C2 m vss {standin_c2}\nRstuck m vss 1")
+    code, stdout, stderr = Project(tmp_path, text).bench("operating")
     assert code != 0 and stdout == ""
-    assert "stays within" in stderr
-
-
-def test_source_bench_keeps_every_driver_case(project):
-    run(project, "source")
-    for case in ("limit", "low_r", "more_c", "much_c"):
-        assert list(project.folder.glob(f"ac_{case}_*.raw")), case

@@ -289,3 +289,14 @@ def test_window_edges_known_answer(slope):
 def test_window_edges_bad_input_fails(sweep, watched, limit):
     with pytest.raises(MeasureError):
         measure.window_edges(sweep, watched, sweep, limit)
+
+
+def test_window_edges_ends_stand_in_for_a_side_that_never_departs():
+    current = np.linspace(-5e-6, 5e-6, 1001)
+    m = 1.4 + 1e5 * current
+    n = 1.3 + np.where(current < -2e-6, (current + 2e-6) * 1e6, 0)
+    low, high = measure.window_edges(current, n, m, 5e-3, ends=True)
+    assert low == pytest.approx(1.4 - 0.2005, abs=1e-5)
+    assert high == pytest.approx(1.9)
+    with pytest.raises(MeasureError):
+        measure.window_edges(current, n, m, 5e-3)

@@ -183,8 +183,11 @@ def settle_time(time, values, final, tolerance, start):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
 
 
-def window_edges(sweep, watched, moved, limit):
-    """Values of moved where watched first departs by limit from its value at sweep 0, walking out either way."""
+def window_edges(sweep, watched, moved, limit, ends=False):
+    """Values of moved where watched first departs by limit from its value at sweep 0, walking out either way.
+
+    With ends, a side on which watched never departs gives moved at the sweep's end on that side.
+    """
     sweep, watched = _series(sweep, watched, "sweep", 5)
     moved = np.asarray(moved).real.astype(float)
     watched = watched.real.astype(float)
@@ -207,5 +210,7 @@ def window_edges(sweep, watched, moved, limit):
                 break
             previous = index
         else:
-            raise MeasureError(f"sweep: the watched value stays within {limit:g} of its rest value to the sweep's end")
+            if not ends:
+                raise MeasureError(f"sweep: the watched value stays within {limit:g} of its rest value to the sweep's end")
+            edges.append(float(moved[indices[-1]]))
     return tuple(edges)
