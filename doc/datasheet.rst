@@ -6,9 +6,9 @@ gain, for IHP SG13G2 on the 3.3 V analog rail. The input current enters node N, 
 an inverted copy of the band-pass current, trimmed in centre frequency, gain and offset by static code
 pins.
 
-Every figure below comes from the signoff run of commit 2e40677 (2026-12-24) on the schematic netlists,
-with the codes found by the tester's procedure at each corner. The core is not drawn yet, so no figure
-includes layout parasitics beyond the estimated wire loads on the schematics.
+Every figure below comes from the signoff run of commit f8722bc (2026-12-24), with the codes found by the
+tester's procedure at each corner. The whole-filter figures simulate the core (conveyors A and B and the
+gain mirror) as extracted from its layout, with the rest of the macro from its schematics.
 
 Pins
 ----
@@ -27,16 +27,16 @@ Pins
      - 1.0 uA reference current into an NMOS diode (not counted in the supply current)
    * - iin
      - input
-     - signal current into the band-pass node N, which sits near 0.435 vdd
+     - signal current into the band-pass node N, which sits at vag, 0.434 to 0.436 vdd
    * - iout
      - output
      - output current into a next stage held near vdd/2
    * - r5..r0
      - input
-     - Rx code: loop bias Ib = Iu (20 + code), nominal code 23 at tt
+     - Rx code: loop bias Ib = Iu (20 + code), nominal code 25 at tt
    * - g3..g0
      - input
-     - gain code: output copy ratio (72 + code)/80 of conveyor A's X current
+     - gain code: output copy ratio (34 + code)/40 of conveyor A's X current
    * - s5, s4..s0
      - input
      - offset code: s5 = 1 sources into iout, s4..s0 the magnitude in steps of 1.95 nA
@@ -67,63 +67,76 @@ Characteristics
      - fast_hot
      - Limit
    * - f0 after trim (kHz)
-     - 49.67
-     - 50.31
-     - 49.88
-     - 50.37
-     - 50.29
+     - 50.20
+     - 50.22
+     - 50.10
+     - 50.38
+     - 50.02
      - 48.5 to 51.5
    * - Q
-     - 2.01
-     - 1.87
+     - 1.98
+     - 1.85
      - 1.86
-     - 2.18
-     - 2.16
+     - 2.12
+     - 2.12
      - 1.7 to 2.3
    * - Gain after trim (dB)
-     - +0.007
-     - +0.022
-     - -0.009
-     - +0.012
-     - -0.055
+     - +0.027
+     - +0.083
+     - -0.101
+     - -0.076
+     - -0.046
      - -0.5 to 0.5
    * - Selectivity, 50 kHz over 10 and 250 kHz (dB)
      - 19.6
      - 19.1
-     - 19.0
-     - 20.5
-     - 20.4
+     - 19.1
+     - 20.2
+     - 20.2
      - 15 at least
    * - Output noise, 1 to 200 kHz (nA rms)
-     - 0.76
      - 0.79
-     - 0.92
-     - 0.63
-     - 0.73
+     - 0.82
+     - 0.93
+     - 0.64
+     - 0.74
      - 2 at most
    * - Ringing decay, 2nd to 7th cycle (dB)
-     - 64.3
-     - 68.9
-     - 68.9
-     - 61.1
-     - 60.2
+     - 65.5
+     - 69.6
+     - 69.0
+     - 62.6
+     - 61.3
      - 20 at least
+   * - Start-up to settled vag and iout (us)
+     - 524
+     - 541
+     - 541
+     - 456
+     - 453
+     - 1000 at most
    * - Codes found (Rx, gain, offset)
-     - 23, 8, +4
-     - 27, 14, +5
-     - 40, 14, +5
-     - 11, 2, +4
-     - 20, 2, +5
+     - 25, 6, +1
+     - 28, 9, +3
+     - 42, 8, +2
+     - 12, 3, +1
+     - 21, 3, +1
      -
 
-At tt alone: THD at 0.5 uA peak and 50 kHz is -50.9 dB (limit -40 dB), and the supply current is
-13.7 uA (limit 40 uA). Over 30 mismatch samples at tt the untrimmed output offset has a mean of -9.2 nA
-and a sigma of 9.3 nA and reaches 23.4 nA, and the trimmed offset is 0.95 nA at most (limit 3 nA).
+At tt alone: THD at 0.5 uA peak and 50 kHz is -53.3 dB (limit -40 dB), and the supply current is
+14.0 uA (limit 40 uA). Over 30 mismatch samples at tt the untrimmed output offset has a mean of -1.2 nA
+and a sigma of 8.7 nA and reaches 22.7 nA, and the trimmed offset is 0.88 nA at most (limit 3 nA).
 
-The gain codes found span 2 to 14 over the corners, because Q, and with it the untrimmed peak, is
-lowest at the slow corners. That leaves one to two codes of the 4-bit range for mismatch at the
-extremes.
+The gain codes found span 3 to 9 over the corners and 5 to 6 over the mismatch samples, which leaves at
+least three codes of the 4-bit range on each side. Q, and with it the untrimmed peak, is lowest at the
+slow corners, where the lead resistor returns the most phase.
+
+The core is 733.6 um x 99.4 um. Conveyor B is conveyor A mirrored about their shared vss strap, and
+the gain mirror sits beside A in the pitch of A's Z-mirror rows.
+
+.. image:: core_layout.png
 
 .. image:: response.png
 
-The response plot was made by ``make plots`` on 2026-12-24 from the same netlists.
+The response plot was made by ``make plots`` on 2026-12-24 with the extracted core, and the layout
+picture by ``doc/layout_plot.py`` from ``build/core.gds`` (both called by ``make plots``).

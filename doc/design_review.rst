@@ -117,6 +117,77 @@ Cases from the second reading
        by a 1 uA load step with conveyor B's X port and wire as load, and by its output impedance.
      - bench ``vag_step``, rows ``vag_overshoot`` and ``vag_impedance`` at every corner
 
+Review of the first landing
+---------------------------
+
+The first landing met every row on the schematic. Its review found the cases below. Unless a run is
+named, the figures come from the signoff run of commit f8722bc (2026-12-24), whose whole-filter benches
+simulate the core extracted from ``layout/core.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Conveyor A's Y sourced 1.25% of Ib into the quiet tap and lifted vag to 0.4457 vdd at tt, and the
+       Y room above vag at slow_cold, code 63, fell to 175 mV.
+     - serious
+     - A cascode MB2C holds MB2's drain at MB0's level, its gate on a diode MB0C stacked on MB0 (a gate
+       on Y latched the conveyor). vagq - vag is 0.98 mV at most and vag 0.434 to 0.436 vdd at codes 0
+       and 63 (bench operating, tt, schematic core).
+     - bench ``operating`` (vag_level and the Y rows in the whole filter at Rx codes 0 and 63), pending
+       on the extracted core because its sweep finds no Newton operating point there; row
+       ``vagq_offset``
+   * - F2
+     - Fingers of 0.2, 12, 14 and 20 um, outside the kit's 0.30 to 10 um.
+     - serious
+     - Z mirrors of 40 fingers of 0.3u/5u (lag 2.5 degrees), Ib devices of 6 and 7 um fingers, rx_dac
+       cascodes of two 10 um fingers a unit, the lead at 23 kOhm and the gain range re-centred on the
+       extracted core. Q is 1.85 to 2.12 over the corners.
+     - ``tests/test_devices.py`` (every netlisted sg13_hv device against the kit's PCell table); rows
+       ``q``, ``gain``
+   * - F3
+     - A dead operating point at the skew crossings from ngspice's transient-op fallback.
+     - serious
+     - A nodeset on vag, vagq, m and n, refusal of any run that used the fallback, and an operating
+       point check (vag 0.40 to 0.47 vdd, vagq within 20 mV, 5 uA drawn) at every code set. The
+       start-up settles in 453 to 541 us.
+     - ``tests/test_tester.py``, ``tests/test_benches.py`` (dead and garbled operating points); row
+       ``startup``; ``make crossings`` (``doc/crossings.rst``)
+   * - F4
+     - The corners used gain codes 2 to 14 and mismatch reached code 15.
+     - moderate
+     - One-finger gain steps, k = (34 + code)/40. The corners trim at codes 3 to 9 and the 30 samples
+       at codes 5 and 6.
+     - rows ``gain_spare_low``, ``gain_spare_high`` and their mismatch rows (at least 2 codes each
+       side); printed ``gain_spare_low``, ``gain_spare_high``
+   * - F5
+     - The offset DAC margin was 5.5 sigma.
+     - moderate
+     - F1's fix. The untrimmed offset over the 30 samples at tt has a mean of -1.2 nA and a sigma of
+       8.7 nA, which leaves 6.8 sigma of the 60.5 nA range.
+     - row ``offset`` (30 samples), stretch row ``offset_untrimmed``
+   * - F6
+     - ``bench/vag_step.sp`` loaded vag with 130 kOhm to an ideal source.
+     - minor
+     - Conveyor B as the load, with its Y on vag for the impedance run. 1.10 kOhm at most.
+     - rows ``vag_overshoot``, ``vag_impedance``
+   * - F7
+     - A relative ``--folder`` failed, and the driver cases overwrote each other's decks.
+     - minor
+     - The folder is made absolute, and each driver case has decks of its own.
+     - ``tests/test_tester.py`` (relative folder), ``tests/test_benches.py`` (four driver cases)
+   * - F8
+     - The datasheet put node N at 0.435 vdd against 0.445 to 0.449 vdd in the filter.
+     - minor
+     - With F1 mended the filter has vag at 0.434 to 0.436 vdd, as the datasheet now states.
+     - ``doc/datasheet.rst``; bench ``operating``
+
 Conveyor figures
 ----------------
 

@@ -9,14 +9,13 @@ runs from 3.0 to 3.6 V and -20 to 70 C on sg13_hv MOS, cap_cmim and rppd.
 
 Each trim code steers one figure through one dominant device: the Rx code sets the loop bias of both
 conveyors (f0), the gain code sets the ratio of the output copy of conveyor A's X current, and the offset
-code adds a DC current at the output. In the signoff run of commit 2e40677, one gain step at tt moves f0 by 0.002% and one Rx step moves the
-gain by 0.024 dB.
+code adds a DC current at the output.
 
 ```
  iin ──┬────────────── N ──────────────┬── C1 60 pF ── vss
        │                               │
        │        ┌────────┐  X          │   Z  ┌────────┐
-       │  vagq ─┤Y  A   X├─────────────┤  ┌───┤Z  B   Y├── M ── 25k ── C2 15 pF ── vss
+       │  vagq ─┤Y  A   X├─────────────┤  ┌───┤Z  B   Y├── M ── 23k ── C2 15 pF ── vss
        │        │      Z ├── M         └──┘   │      X ├── vag
        │        └───┬────┘                    └────────┘
        │      mp,mn │
@@ -28,27 +27,39 @@ gain by 0.024 dB.
 
 ## Results
 
-Figures from `signoff run signoff/medtrimfilter.toml` on commit 2e40677 (2026-12-24), on the schematic
-netlists, with the codes found by the tester's procedure at each corner. The whole run took 5 min 8 s of
-wall time on 8 cores (35 min of CPU). Its verdict is SIGNOFF OPEN: every row below is met, and the model
-row and the parts in `signoff/pending` are not built yet.
+The core (conveyors A and B and the gain mirror) is drawn in `layout/core.tcl` and signed off on its own by
+`signoff/core.toml`: KLayout DRC clean, LVS matched, C-only extraction, the project's LU.b and wide-metal
+checks at zero, and Rx of A within 0.16% of Rx of B at every corner (SIGNOFF PASS, 2026-12-24).
+
+The table comes from `signoff run signoff/medtrimfilter.toml` on commit f8722bc (2026-12-24). Its
+whole-filter benches (trim, function, thd, noise, supply, stability, source, startup) simulate the
+extracted core, and the bias distributor, both DACs, C1, C2 and the lead resistor from their schematics.
+The block benches (cccii, gain_mirror, rx_dac, ofs_dac, bias_dist, vag_step) simulate schematics. A deck
+of a whole-filter bench names the source of its core in its second line (for example
+`* core from cells.spice: core, extracted by Magic`).
 
 | Row | Limit | Range over the corners | Worst at |
 |---|---|---|---|
-| f0 after trim | 48.5 to 51.5 kHz | 49.67 to 50.37 kHz | fast_cold |
-| Q | 1.7 to 2.3 | 1.86 to 2.18 | fast_cold |
-| passband gain after trim | -0.5 to 0.5 dB | -0.055 to +0.022 dB | fast_hot |
-| output offset after trim, 30 samples | 3 nA at most | 0.95 nA | tt sample 27 |
-| output offset before trim (reported) | none | mean -9.2 nA, sigma 9.3 nA, 23.4 nA at most | tt, 30 samples |
-| THD, 0.5 uA peak at 50 kHz | -40 dB at most | -50.9 dB | tt |
-| output noise, 1 to 200 kHz | 2 nA rms at most | 0.63 to 0.92 nA | slow_hot |
-| supply current | 40 uA at most | 13.7 uA | tt |
-| selectivity (function_tt, function) | 15 dB at least | 19.0 to 20.5 dB | slow_hot |
-| ringing decay after a step | 20 dB at least | 60.2 to 68.9 dB | fast_hot |
+| f0 after trim | 48.5 to 51.5 kHz | 50.03 to 50.38 kHz | fast_cold |
+| Q | 1.7 to 2.3 | 1.85 to 2.12 | slow_cold |
+| passband gain after trim | -0.5 to 0.5 dB | -0.101 to +0.083 dB | slow_hot |
+| output offset after trim, 30 samples | 3 nA at most | 0.88 nA | tt sample 25 |
+| output offset before trim (reported) | none | mean -1.2 nA, sigma 8.7 nA, 22.7 nA at most | tt, 30 samples |
+| f0, Q and gain after trim, 30 samples | as above | 49.69 to 50.32 kHz, 1.96 to 2.00, -0.106 to +0.084 dB | tt |
+| THD, 0.5 uA peak at 50 kHz | -40 dB at most | -53.3 dB | tt |
+| output noise, 1 to 200 kHz | 2 nA rms at most | 0.64 to 0.93 nA | slow_hot |
+| supply current | 40 uA at most | 14.0 uA | tt |
+| selectivity (function_tt, function) | 15 dB at least | 19.1 to 20.2 dB | slow_hot |
+| ringing decay after a step | 20 dB at least | 61.3 to 69.7 dB | fast_hot |
+| start-up to vag within 1% and iout within 3 nA | 1000 us at most | 453 to 541 us | slow_hot |
 | model f0 against transistors | 3% at most | not built | |
 
-The project's own rows (conveyor Rx, exponent, symmetry and Y headroom; gain mirror steps; DAC linearity;
-vag level, loop and impedance; driver limits) are listed with their figures in `doc/datasheet.rst` and
+The gain codes found are 3 to 9 of 0 to 15 over the corners and 5 to 6 over the 30 samples. The run took
+51 minutes, 30 of them waiting on a whole-filter Y-window bench that did not converge on the extracted
+core. That bench is out of the configuration, and its three rows (vag level and the Y room either side)
+are listed in `signoff/pending` with their schematic figures. That run ended in SIGNOFF FAIL on those
+three rows alone.
+The crossings of the specification's ranges are in `doc/crossings.rst`, and the review of this landing in
 `doc/design_review.rst`.
 
 ## Use
@@ -56,8 +67,10 @@ vag level, loop and impedance; driver limits) are listed with their figures in `
 ```
 make          # netlists the xschem cells into build/
 make trim     # the tester's procedure at tt: codes and the trimmed table
+make layout   # build/core.gds from layout/core.tcl, and the core's LVS netlist
 make test     # pytest, then signoff run on each configuration in signoff/
-make plots    # doc/response.png, five trims outside CI
+make plots    # doc/response.png (five trims on the extracted core) and doc/core_layout.png
+make crossings  # trim and block benches at the crossings of the ranges, outside CI
 ```
 
 `.ci/run` installs the Python packages it needs and calls `make test`.
@@ -67,6 +80,8 @@ make plots    # doc/response.png, five trims outside CI
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
   means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), and xschem for the leaf cells.
+- Magic for the layout, with the kit's own device procs; KLayout's Python module (klayout) for the
+  project's own rule checks and the layout picture.
 - Python 3.11 with numpy and pytest; matplotlib for `make plots` only.
 
 ## Files
@@ -75,8 +90,9 @@ make plots    # doc/response.png, five trims outside CI
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, each typed out by the Python file of the same name |
 | `netlist/` | `core.spice` (conveyors A and B and the gain mirror) and `medtrimfilter.spice` (top level) |
+| `layout/` | `core.tcl`, the Magic script of the core, and `rules.py`, the own LU.b and wide-metal checks |
 | `bench/` | block decks and the whole-filter command benches |
 | `trim/` | the tester's trim procedure, its ngspice tester and the bench environment |
-| `tests/` | pytest, with its own inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures |
+| `tests/` | pytest, with its own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the two configurations (filter and drawn core), the locked limits and the pending list |
+| `doc/` | datasheet, design review, design failures, crossings, plots and their generators |
