@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all schematics layout trim plots crossings test pytest signoff clean
+.PHONY: all schematics layout extracted trim plots crossings test pytest signoff clean
 
 all: $(NETLISTS)
 
@@ -42,12 +42,20 @@ build/core_lvs.spice: netlist/core.spice build/cccii.spice build/gain_mirror.spi
 	@grep -q '^.subckt core ' $@.tmp || { echo "$@: no subcircuit core"; exit 1; }
 	mv $@.tmp $@
 
+# Whole-filter benches simulate the extraction with its parallel fingers merged, which gives the same
+# operating point in a fifth of the time of one device a finger.
+extracted: build/core_merged.spice
+
+build/core_merged.spice: build/core.gds build/core_lvs.spice layout/merge.py signoff/core.toml
+	signoff extract signoff/core.toml core > build/core.extract.log 2>&1 || { cat build/core.extract.log; exit 1; }
+	$(PYTHON) layout/merge.py build/extracted/core.spice $@
+
 # TRIM AND TESTS
 trim: all
 	$(PYTHON) -m trim --corner tt
 
 # The trim and each block's shortest bench at the crossings of the ranges, outside CI.
-crossings: all layout
+crossings: all layout extracted
 	@mkdir -p build
 	$(PYTHON) bench/crossings.py > build/crossings.log; status=$$?; cat build/crossings.log; exit $$status
 
@@ -60,7 +68,7 @@ plots: all layout
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all layout
+signoff: all layout extracted
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -11,7 +11,7 @@ from trim.testbench import Codes, Setup, SimulationError, check_operating_point,
 
 CODES = (Codes(0, 8, 0), Codes(63, 8, 0))
 SLOPE_SWEEP = 0.5e-6  # A either way, for Rx of conveyor B
-ROOM_CAP = 0.45       # V, swing of m either way at the sweep's ends
+ROOM_CAP = 0.30       # V, swing of m either way at the sweep's ends
 POINTS = 45           # a side
 N_LIMIT = 5e-3        # V, node n off its rest value
 
@@ -24,8 +24,9 @@ def window(setup, codes):
     # At DC node m carries no current, so A's X current is zero and n rests at vagq. The input current
     # then flows through B's Z and X, and m moves by Rx_B times it. Where B's Y window ends, B can no
     # longer take the current and n leaves its rest value.
-    # Past the window's edge every DC point needs gmin stepping or worse, so the sweep is sized from
-    # Rx_B to end at a swing of 450 mV either way. A side that holds to the end reads 450 mV, a bound.
+    # Past the window's edge the DC points need gmin stepping or worse, and some fall back to a transient
+    # op, so the sweep is sized from Rx_B to end at a swing of 300 mV either way, 100 mV past the row.
+    # A side that holds to the end reads about 300 mV, a bound.
     name = f"slope_{codes.tag}"
     analysis = f".save v(xdut.m)\n.dc Iin1 {-SLOPE_SWEEP:g} {SLOPE_SWEEP:g} {SLOPE_SWEEP / 10:g}"
     slope = plot(simulate(setup, name, deck(setup, codes, analysis, title="Rx of conveyor B at DC")), "dc", name)

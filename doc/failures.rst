@@ -138,12 +138,34 @@ vag impedance read with a dead bias
    run, so its X port carries no current while it stays biased (762 Ohm at slow_cold, bench vag_step,
    2026-12-24).
 
+Dead bias at Rx code 0 on the extracted core
+   At slow_cold, Rx code 0, Newton, gmin stepping and source stepping all failed from the four-node
+   nodeset on the extracted core, and the transient-op fallback again left the bias dead (vag 0.1 mV).
+   The same circuit with one device a finger converged, so the failure is numerical. A power-up
+   transient at that code starts the filter (vag 0.435 vdd after 1 ms), and with its node voltages as
+   the nodeset Newton converges at once, with no stepping. Every whole-filter bench now does this warm
+   start when an operating point run falls back or settles dead, and keeps the warm nodeset for the rest
+   of its run folder (bench operating, slow_cold, 2026-12-24).
+
+Y window sweep past the window's edge
+   The whole-filter Y window bench swept node m to 450 mV either side of vag. Past the window's edge
+   conveyor B saturates and some sweep points fell back to a transient op (Rx code 63, tt), so the run
+   was refused. The sweep now ends at 300 mV, which is 100 mV past the 200 mV row, and the edges at
+   232 to 253 mV are found inside it.
+
 Loop-bias mirror headroom
    A single 0.5u/10u diode for the PMOS cascode bias left the Ib mirror 0.27 V at 1 uA, which is not
    saturated at slow_cold. A two-device stack gives at least 2.45 V of compliance.
 
 Test benches and tools
 ----------------------
+
+One device a finger in the extraction
+   Magic writes each finger as a device of its own (911 in the core), and every whole-filter operating
+   point took 5 s of gmin stepping, which made the CI run 25 minutes on 8 cores. ``layout/merge.py``
+   writes each group of parallel equal fingers as one device with m set to the count, which is exact for
+   the operating point and keeps the kit's mismatch, because its sigma scales with m*w*l. The core then
+   has 75 devices and an operating point takes 1 s.
 
 ngspice control-language traps
    A result vector named like a node (ib) was written into the operating-point plot and ngspice

@@ -175,7 +175,7 @@ def test_startup_bench_refuses_a_filter_that_never_starts(tmp_path):
 
 def test_operating_bench_on_the_ideal_stand_in(project):
     # The stand-in's conveyors are ideal, so node n never leaves its rest value and both rooms read the
-    # 450 mV at the sweep's ends, within the few percent by which the slope fit near 0 misses the ends. Its vag is 0.45 vdd.
+    # 300 mV at the sweep's ends, within the few percent by which the slope fit near 0 misses the ends. Its vag is 0.45 vdd.
     found = {}
     code, stdout, stderr = project.bench("operating")
     assert code == 0, stderr
@@ -183,8 +183,8 @@ def test_operating_bench_on_the_ideal_stand_in(project):
         name, value = line.split(" = ")
         found.setdefault(name, []).append(float(value))
     assert found["vag_ratio"] == [pytest.approx(0.45, abs=1e-4)] * 2
-    assert found["y_room_low_mv"] == [pytest.approx(450, rel=0.05)] * 2
-    assert found["y_room_high_mv"] == [pytest.approx(450, rel=0.05)] * 2
+    assert found["y_room_low_mv"] == [pytest.approx(300, rel=0.05)] * 2
+    assert found["y_room_high_mv"] == [pytest.approx(300, rel=0.05)] * 2
 
 
 def test_operating_bench_refuses_a_node_m_that_does_not_move(tmp_path):

@@ -101,3 +101,10 @@ def test_deck_names_where_the_core_came_from(standin_setup, tmp_path):
     setup = Setup(standin_setup.header, [extracted, *standin_setup.includes], standin_setup.folder)
     assert "* core from cells.spice: core, extracted by Magic" in deck(setup, Codes(22, 8, 0), ".op").splitlines()
     assert "* core from no core subcircuit in the included netlists" in deck(standin_setup, Codes(22, 8, 0), ".op")
+
+
+def test_deck_names_the_project_extraction_past_the_name_line(standin_setup, tmp_path):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* The cells of bench trim\n* core, extracted by the project\n* core\n.subckt core vdd vss\n.ends\n")
+    setup = Setup(standin_setup.header, [extracted, *standin_setup.includes], standin_setup.folder)
+    assert "* core from cells.spice: core, extracted by the project" in deck(setup, Codes(22, 8, 0), ".op").splitlines()

@@ -8,7 +8,7 @@ from conftest import ROOT, STANDIN, StandIn, fake_ngspice, write_header
 
 from trim.measure import MeasureError
 from trim.raw import RawError
-from trim.testbench import Codes, Setup, SimulationError
+from trim.testbench import Codes, DeadError, Setup, SimulationError, check_operating_point
 from trim.tester import SpiceTester
 
 
@@ -53,6 +53,41 @@ def test_transient_op_fallback_is_refused(standin_setup, tmp_path):
     setup = Setup(standin_setup.header, [netlist], standin_setup.folder)
     with pytest.raises(SimulationError, match="transient-op fallback"):
         SpiceTester(setup).response(Codes(22, 8, 0))
+
+
+# A bias that latches on only when vdd ramps up, so Newton from the nodeset finds it dead
+LATCH = """Ron on vss 1meg
+Con on vss 1n
+Ckick vdd on 1n
+Bon vss on I = 2u*(0.5+0.5*tanh(20*(v(on,vss)-0.5)))
+Bag vag vss V = 0.45*v(vdd,vss)*(0.5+0.5*tanh(20*(v(on,vss)-0.5)))
+Bagq vagq vss V = 0.45*v(vdd,vss)*(0.5+0.5*tanh(20*(v(on,vss)-0.5)))"""
+
+
+def latching_setup(standin_setup, tmp_path, kick=True):
+    text = STANDIN.read_text().replace("Eag vag vss vdd vss 0.45\nEagq vagq vss vdd vss 0.45", LATCH)
+    assert "Ckick" in text
+    netlist = tmp_path / "standin_latch.spice"
+    netlist.write_text(text if kick else text.replace("Ckick vdd on 1n", "Ckick vdd on 1f"))
+    return Setup(standin_setup.header, [netlist], standin_setup.folder)
+
+
+def test_warm_start_finds_the_live_point_that_newton_misses(standin_setup, tmp_path):
+    setup = latching_setup(standin_setup, tmp_path)
+    point = check_operating_point(setup, Codes(22, 8, 0))
+    assert point["v(xdut.vag)"][0].real / point["v(vdd)"][0].real == pytest.approx(0.45, abs=1e-3)
+    assert (setup.folder / "warm_r22_g8_sp0.raw").is_file()
+    latch = re.search(r"(?m)^\.nodeset v\(xdut\.on\)=(\S+)$", setup.warm)
+    assert latch and 1.5 < float(latch[1]) < 2.0
+    # later code sets start from the warm nodeset and need no second power-up
+    SpiceTester(setup).response(Codes(40, 3, 0))
+    assert not (setup.folder / "warm_r40_g3_sp0.raw").exists()
+
+
+def test_filter_that_never_starts_stays_dead(standin_setup, tmp_path):
+    setup = latching_setup(standin_setup, tmp_path, kick=False)
+    with pytest.raises(DeadError, match="op_r22_g8_sp0_warm settled on a dead operating point"):
+        check_operating_point(setup, Codes(22, 8, 0))
 
 
 def command_line(tmp_path, text=None, environ=None):

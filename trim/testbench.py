@@ -28,6 +28,14 @@ class SimulationError(Exception):
     pass
 
 
+class FallbackError(SimulationError):
+    pass
+
+
+class DeadError(SimulationError):
+    pass
+
+
 @dataclass(frozen=True)
 class Codes:
     rx: int
@@ -63,6 +71,7 @@ class Setup:
     environ: dict = field(default_factory=dict)
     simulator: tuple = ("ngspice", "-b")
     source: tuple = (SOURCE_OHMS, SOURCE_FARADS)  # the driver's Norton resistance and capacitance
+    warm: str = ""  # .nodeset lines for every node, from a power-up (warm_start)
 
     @classmethod
     def from_signoff(cls):
@@ -82,8 +91,9 @@ class Setup:
             lines = Path(path).read_text(errors="replace").splitlines()
             for index, line in enumerate(lines):
                 if line.lower().startswith(".subckt core "):
-                    notes = [text for text in lines[max(0, index - 3):index] if text.startswith("*")]
-                    return f"{Path(path).name}: {notes[-1].lstrip('* ') if notes else 'no comment'}"
+                    notes = [text.lstrip("* ") for text in lines[max(0, index - 3):index] if text.startswith("*")]
+                    notes = [text for text in notes if text.lower() != "core"]  # the signoff tool's name line
+                    return f"{Path(path).name}: {notes[-1] if notes else 'no comment'}"
         return "no core subcircuit in the included netlists"
 
     def check(self):
@@ -165,36 +175,63 @@ def environment(codes, inputs=AC_INPUT, source=(SOURCE_OHMS, SOURCE_FARADS), pow
 # OPERATING POINT
 # Newton alone missed the operating point at some cold corners and codes, and ngspice's transient-op
 # fallback then stopped with the quiet tap's 100 us filter still empty and the bias dead. The nodeset
-# puts vag, vagq and the two loop nodes at the divider tap. A run that still needed the fallback is refused,
-# and the operating point at every code set is checked in a run of its own, because ngspice runs an .op
-# written beside an .ac after it and from its state.
+# puts vag, vagq and the two loop nodes at the divider tap. Where that is not enough, the filter is powered
+# up as on the tester, and the node voltages at the end of that transient seed every later run in the
+# folder (a nodeset only starts Newton, so each run still solves its own operating point). A run that still
+# needed the fallback is refused, and the operating point at every code set is checked in a run of its own,
+# because ngspice runs an .op written beside an .ac after it and from its state.
 NODESET = ".nodeset v(xdut.vag)={10/23*vdd} v(xdut.vagq)={10/23*vdd} v(xdut.m)={10/23*vdd} v(in)={10/23*vdd}"
 FALLBACK = "Transient op started"
 VAG_ALIVE = (0.40, 0.47)   # of vdd
 VAGQ_ALIVE = 0.02          # V from vag
 SUPPLY_ALIVE = 5e-6        # A, drawn from vdd
+WARM_RAMP = 10e-6          # s, vdd ramp of the warm start
+WARM_IREF_DELAY = 50e-6    # s
+WARM_STOP = 1e-3           # s, past the slowest start-up at the corners
 
 
 def deck(setup, codes, analysis, inputs=AC_INPUT, title="medtrimfilter bench", power_up=None):
     includes = [setup.header, *setup.includes]
-    start = [] if power_up else [NODESET, ""]
+    start = [] if power_up else [setup.warm or NODESET, ""]
     lines = [f"* {title} at {codes}", f"* core from {setup.core_source()}",
              *(f'.include "{Path(path).resolve()}"' for path in includes), "",
              environment(codes, inputs, setup.source, power_up), *start, analysis.strip(), ".end"]
     return "\n".join(lines) + "\n"
 
 
-def check_operating_point(setup, codes):
-    """The operating point at the codes; codes with the bias distributor or the conveyors dead are refused."""
-    name = f"op_{codes.tag}"
+def warm_start(setup, codes):
+    """Power the filter up at the codes and keep its node voltages at the end as the folder's nodeset."""
+    name = f"warm_{codes.tag}"
+    analysis = f".tran 1u {WARM_STOP:g} {WARM_STOP - 10e-6:g} 1u uic"
+    text = deck(setup, codes, analysis, title="power-up for a warm start", power_up=(WARM_RAMP, WARM_IREF_DELAY))
+    wave = plot(simulate(setup, name, text), "tran", name)
+    nodes = [vector for vector in wave.names if vector.startswith("v(xdut.") and "#" not in vector]
+    if not nodes:
+        raise SimulationError(f"ngspice run {name} saved no node of the filter")
+    setup.warm = "\n".join(f".nodeset {vector}={wave[vector][-1].real:.6g}" for vector in [*nodes, "v(in)"])
+
+
+def operating_point(setup, codes, name):
     analysis = ".save v(vdd) v(xdut.vag) v(xdut.vagq) i(vdd)\n.op"
     point = plot(simulate(setup, name, deck(setup, codes, analysis, title="operating point")), "operating point", name)
     vdd, vag, vagq = (point[vector][0].real for vector in ("v(vdd)", "v(xdut.vag)", "v(xdut.vagq)"))
     supply = -point["i(vdd)"][0].real
     if not VAG_ALIVE[0] <= vag / vdd <= VAG_ALIVE[1] or abs(vagq - vag) > VAGQ_ALIVE or supply < SUPPLY_ALIVE:
-        raise SimulationError(f"ngspice run {name} settled on a dead operating point: vag {vag / vdd:.4f} vdd, "
-                              f"vagq - vag {(vagq - vag) * 1e3:.1f} mV, supply {supply * 1e6:.2f} uA")
+        raise DeadError(f"ngspice run {name} settled on a dead operating point: vag {vag / vdd:.4f} vdd, "
+                        f"vagq - vag {(vagq - vag) * 1e3:.1f} mV, supply {supply * 1e6:.2f} uA")
     return point
+
+
+def check_operating_point(setup, codes):
+    """The operating point at the codes; codes with the bias distributor or the conveyors dead are refused."""
+    name = f"op_{codes.tag}"
+    try:
+        return operating_point(setup, codes, name)
+    except (FallbackError, DeadError):
+        if setup.warm:
+            raise
+    warm_start(setup, codes)
+    return operating_point(setup, codes, f"{name}_warm")
 
 
 def simulate(setup, name, text):
@@ -219,7 +256,7 @@ def simulate(setup, name, text):
     except raw.RawError as error:
         raise SimulationError(f"ngspice run {name}: {error}; see {log_path}") from None
     if FALLBACK in text:
-        raise SimulationError(f"ngspice run {name} found no operating point by Newton and used its "
+        raise FallbackError(f"ngspice run {name} found no operating point by Newton and used its "
                               f"transient-op fallback; see {log_path}")
     return plots
 
