@@ -10,6 +10,7 @@ from trim.testbench import VAG_ALIVE, SimulationError, deck, plot, simulate  # n
 RAMP = 10e-6        # s, vdd from 0 to its corner value
 IREF_DELAY = 50e-6  # s, iref after vdd is up
 STOP = 2e-3
+MAX_STEP = 0.5e-6   # s
 FINAL = 200e-6      # s, averaged at the end for the final values
 VAG_BAND = 0.01     # of the final vag
 IOUT_BAND = 3e-9    # A
@@ -19,8 +20,9 @@ def measure(setup, result, progress):
     codes = result.codes
 
     # Every capacitor starts empty (uic), so the run is a true power-up and not a start from the op.
+    # A 1 us step limit stalled at fast_cold (timestep too small on node in, 6 us after iref arrives).
     name = f"startup_{codes.tag}"
-    analysis = f".save v(vdd) v(xdut.vag) i(vout)\n.tran 0.25u {STOP:g} 0 1u uic"
+    analysis = f".save v(vdd) v(xdut.vag) i(vout)\n.tran {MAX_STEP / 4:g} {STOP:g} 0 {MAX_STEP:g} uic"
     text = deck(setup, codes, analysis, title="power-up", power_up=(RAMP, IREF_DELAY))
     wave = plot(simulate(setup, name, text), "tran", name)
     time = wave.scale.real

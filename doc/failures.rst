@@ -178,6 +178,12 @@ Stand-in and bench windows
    integral is cut at 200 kHz. A transient stop time printed to six digits ended before the last
    measurement window, so stop times are written with ten digits.
 
+Start-up transient stalled at fast_cold
+   With the merged extraction, the power-up at fast_cold (Rx code 12, gain code 3) stopped 6 us after
+   iref arrived with a timestep too small on node in, under a 1 us step limit. A 0.5 us limit runs
+   through and gives 456 us, against 422 us for the output alone (startup_r12_g3_sp1, fast_cold,
+   2026-12-24).
+
 Integration step in the function bench
    Gear integration with an 80 ns maximum step damped the 250 kHz response by 0.06 dB. The step is
    50 ns (0.024 dB).
