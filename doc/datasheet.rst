@@ -127,7 +127,7 @@ At tt alone: THD at 0.5 uA peak and 50 kHz is -53.3 dB (limit -40 dB), and the s
 14.0 uA (limit 40 uA). Over 30 mismatch samples at tt the untrimmed output offset has a mean of -1.2 nA
 and a sigma of 8.7 nA and reaches 22.7 nA, and the trimmed offset is 0.88 nA at most (limit 3 nA).
 
-The gain codes found span 3 to 9 over the corners and 5 to 6 over the mismatch samples, which leaves at
+The gain codes found span 3 to 9 over the corners and 6 to 7 over the mismatch samples, which leaves at
 least three codes of the 4-bit range on each side. Q, and with it the untrimmed peak, is lowest at the
 slow corners, where the lead resistor returns the most phase.
 

@@ -138,11 +138,11 @@ simulate the core extracted from ``layout/core.tcl``.
        Y room above vag at slow_cold, code 63, fell to 175 mV.
      - serious
      - A cascode MB2C holds MB2's drain at MB0's level, its gate on a diode MB0C stacked on MB0 (a gate
-       on Y latched the conveyor). vagq - vag is 0.98 mV at most and vag 0.434 to 0.436 vdd at codes 0
-       and 63 (bench operating, tt, schematic core).
-     - bench ``operating`` (vag_level and the Y rows in the whole filter at Rx codes 0 and 63), pending
-       on the extracted core because its sweep finds no Newton operating point there; row
-       ``vagq_offset``
+       on Y latched the conveyor). vagq - vag is 0.98 mV at most. In the whole filter on the extracted
+       core, vag is 0.434 to 0.443 vdd at Rx codes 0 and 63 and the Y room at least 233 mV at every
+       corner (clean-clone CI of 4079fd3).
+     - bench ``operating`` (rows vag_level, cccii_y_room_low and cccii_y_room_high in the whole filter at
+       Rx codes 0 and 63); row ``vagq_offset``
    * - F2
      - Fingers of 0.2, 12, 14 and 20 um, outside the kit's 0.30 to 10 um.
      - serious
@@ -155,7 +155,8 @@ simulate the core extracted from ``layout/core.tcl``.
      - A dead operating point at the skew crossings from ngspice's transient-op fallback.
      - serious
      - A nodeset on vag, vagq, m and n, refusal of any run that used the fallback, and an operating
-       point check (vag 0.40 to 0.47 vdd, vagq within 20 mV, 5 uA drawn) at every code set. The
+       point check (vag 0.40 to 0.47 vdd, vagq within 20 mV, 5 uA drawn) at every code set. Where
+       Newton still misses, a power-up transient at those codes seeds a full nodeset (warm start). The
        start-up settles in 453 to 541 us.
      - ``tests/test_tester.py``, ``tests/test_benches.py`` (dead and garbled operating points); row
        ``startup``; ``make crossings`` (``doc/crossings.rst``)
@@ -169,8 +170,8 @@ simulate the core extracted from ``layout/core.tcl``.
    * - F5
      - The offset DAC margin was 5.5 sigma.
      - moderate
-     - F1's fix. The untrimmed offset over the 30 samples at tt has a mean of -1.2 nA and a sigma of
-       8.7 nA, which leaves 6.8 sigma of the 60.5 nA range.
+     - F1's fix. The untrimmed offset over the 30 samples at tt has a mean of -3.0 nA and a sigma of
+       9.5 nA, which leaves 6.0 sigma of the 60.5 nA range (clean-clone CI of 4079fd3, extracted core).
      - row ``offset`` (30 samples), stretch row ``offset_untrimmed``
    * - F6
      - ``bench/vag_step.sp`` loaded vag with 130 kOhm to an ideal source.

@@ -31,34 +31,35 @@ The core (conveyors A and B and the gain mirror) is drawn in `layout/core.tcl` a
 `signoff/core.toml`: KLayout DRC clean, LVS matched, C-only extraction, the project's LU.b and wide-metal
 checks at zero, and Rx of A within 0.16% of Rx of B at every corner (SIGNOFF PASS, 2026-12-24).
 
-The table comes from `signoff run signoff/medtrimfilter.toml` on commit f8722bc (2026-12-24). Its
-whole-filter benches (trim, function, thd, noise, supply, stability, source, startup) simulate the
-extracted core, and the bias distributor, both DACs, C1, C2 and the lead resistor from their schematics.
+The table comes from `signoff run signoff/medtrimfilter.toml` in `.ci/run` on a clean clone of commit
+4079fd3 (2026-12-24, 12 minutes on 8 cores, SIGNOFF OPEN with only the model's rows open). Its whole-filter
+benches (trim, function, thd, noise, supply, stability, source, startup, operating) simulate the core as
+Magic extracts it from the layout, with its parallel fingers merged into devices with m (`make extracted`,
+`layout/merge.py`), and the bias distributor, both DACs, C1, C2 and the lead resistor from their schematics.
 The block benches (cccii, gain_mirror, rx_dac, ofs_dac, bias_dist, vag_step) simulate schematics. A deck
-of a whole-filter bench names the source of its core in its second line (for example
-`* core from cells.spice: core, extracted by Magic`).
+of a whole-filter bench names the source of its core in its second line
+(`* core from cells.spice: core, extracted by the project`).
 
 | Row | Limit | Range over the corners | Worst at |
 |---|---|---|---|
-| f0 after trim | 48.5 to 51.5 kHz | 50.03 to 50.38 kHz | fast_cold |
+| f0 after trim | 48.5 to 51.5 kHz | 50.02 to 50.38 kHz | fast_cold |
 | Q | 1.7 to 2.3 | 1.85 to 2.12 | slow_cold |
 | passband gain after trim | -0.5 to 0.5 dB | -0.101 to +0.083 dB | slow_hot |
-| output offset after trim, 30 samples | 3 nA at most | 0.88 nA | tt sample 25 |
-| output offset before trim (reported) | none | mean -1.2 nA, sigma 8.7 nA, 22.7 nA at most | tt, 30 samples |
-| f0, Q and gain after trim, 30 samples | as above | 49.69 to 50.32 kHz, 1.96 to 2.00, -0.106 to +0.084 dB | tt |
+| output offset after trim, 30 samples | 3 nA at most | 0.99 nA | tt sample 21 |
+| output offset before trim (reported) | none | mean -3.0 nA, sigma 9.5 nA, 32.1 nA at most | tt, 30 samples |
+| f0, Q and gain after trim, 30 samples | as above | 49.68 to 50.30 kHz, 1.95 to 2.02, -0.098 to +0.102 dB | tt |
 | THD, 0.5 uA peak at 50 kHz | -40 dB at most | -53.3 dB | tt |
 | output noise, 1 to 200 kHz | 2 nA rms at most | 0.64 to 0.93 nA | slow_hot |
 | supply current | 40 uA at most | 14.0 uA | tt |
 | selectivity (function_tt, function) | 15 dB at least | 19.1 to 20.2 dB | slow_hot |
-| ringing decay after a step | 20 dB at least | 61.3 to 69.7 dB | fast_hot |
+| ringing decay after a step | 20 dB at least | 61.4 to 69.7 dB | fast_hot |
 | start-up to vag within 1% and iout within 3 nA | 1000 us at most | 453 to 541 us | slow_hot |
+| vag in the whole filter, Rx codes 0 and 63 | 0.42 to 0.45 vdd | 0.434 to 0.443 vdd | slow_cold |
+| Y room of conveyor B below and above vag | 200 mV at least | 237 mV and 233 mV at least | fast_cold, slow_cold |
 | model f0 against transistors | 3% at most | not built | |
 
-The gain codes found are 3 to 9 of 0 to 15 over the corners and 5 to 6 over the 30 samples. The run took
-51 minutes, 30 of them waiting on a whole-filter Y-window bench that did not converge on the extracted
-core. That bench is out of the configuration, and its three rows (vag level and the Y room either side)
-are listed in `signoff/pending` with their schematic figures. That run ended in SIGNOFF FAIL on those
-three rows alone.
+The gain codes found are 3 to 9 of 0 to 15 over the corners and 6 to 7 over the 30 samples, which leaves
+at least three codes on each side.
 The crossings of the specification's ranges are in `doc/crossings.rst`, and the review of this landing in
 `doc/design_review.rst`.
 
