@@ -59,11 +59,12 @@ crossings: all layout extracted
 	@mkdir -p build
 	$(PYTHON) bench/crossings.py > build/crossings.log; status=$$?; cat build/crossings.log; exit $$status
 
-# The datasheet's plots: five trims on the extracted core and the layout picture, outside CI.
-plots: all layout
-	signoff extract signoff/core.toml
+# The datasheet's plots: trims, the Rx sweep and the noise on the extracted core, the layout and the
+# two schematics, outside CI.
+plots: all layout extracted
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/layout_plot.py
+	$(PYTHON) doc/schematic_plot.py
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,43 @@
 from pathlib import Path
 
-from schematic import Schematic
+from schematic import Sheet
 
-cell = Schematic("gain_mirror", ["vdd", "vss", "mp", "mn", "out", "g0", "g1", "g2", "g3"], "xschem/gain_mirror.py")
+cell = Sheet("gain_mirror", ["vdd", "vss", "mp", "mn", "out", "g0", "g1", "g2", "g3"], "xschem/gain_mirror.py")
+
+LEFT, RIGHT, BOTTOM = -240, 2740, 860  # port edges
+INVERTERS = [0, 280, 560, 840]         # device columns
+FIXED = 1120
+SEGMENTS = [1460, 1800, 2140, 2480]
+VDD, MP_BUS, P, SP, OUT, SN, NB, NA, MN_BUS, VSS = 0, 40, 120, 240, 320, 400, 520, 620, 690, 740  # rows
+
+cell.heading("CODE INVERTERS", INVERTERS[0] - 100, -120)
+cell.heading("FIXED COPY", FIXED - 100, -120)
+cell.heading("SWITCHED SEGMENTS", SEGMENTS[1] - 100, -120)
+
+# RAILS AND PORTS
+cell.port("vdd", LEFT, VDD, "left")
+cell.wire("vdd", (LEFT, VDD), (SEGMENTS[-1], VDD))
+cell.port("vss", LEFT, VSS, "left")
+cell.wire("vss", (LEFT, VSS), (SEGMENTS[-1], VSS))
+cell.wire("mp", (FIXED - 40, MP_BUS), (RIGHT, MP_BUS))
+cell.port("mp", RIGHT, MP_BUS, "right")
+cell.wire("mn", (FIXED - 40, MN_BUS), (RIGHT, MN_BUS))
+cell.port("mn", RIGHT, MN_BUS, "right")
+cell.wire("out", (FIXED, OUT), (RIGHT, OUT))
+cell.port("out", RIGHT, OUT, "right")
+
+# CODE INVERTERS
+for bit, x in enumerate(INVERTERS):
+    cell.mos("pmos", f"MIP{bit}", [f"gb{bit}", f"g{bit}", "vdd", "vdd"], x, SP, note="static inverter", w="1u", l="0.45u")
+    cell.mos("nmos", f"MIN{bit}", [f"gb{bit}", f"g{bit}", "vss", "vss"], x, SN, note="static inverter", w="0.5u", l="0.45u")
+    cell.wire("vdd", (x, VDD), (x, SP - 30))
+    cell.wire("vss", (x, SN + 30), (x, VSS))
+    cell.wire(f"gb{bit}", (x, SP + 30), (x, OUT), (x, SN - 30))
+    cell.wire(f"gb{bit}", (x, OUT), (x + 60, OUT))
+    cell.label(f"gb{bit}", x + 60, OUT, "right")
+    cell.wire(f"g{bit}", (x - 40, SP), (x - 70, SP), (x - 70, SN), (x - 70, BOTTOM))
+    cell.wire(f"g{bit}", (x - 40, SN), (x - 70, SN))
+    cell.port(f"g{bit}", x - 70, BOTTOM, "bottom")
 
 # FIXED COPY
 # Every device is built from the fingers of the conveyor's M5 (40 of 0.3u/5u) and M6 (a series pair of
@@ -10,43 +45,57 @@ cell = Schematic("gain_mirror", ["vdd", "vss", "mp", "mn", "out", "g0", "g1", "g
 # k = (34 + code)/40: 0.85 at code 0, 1.0 at code 6, 1.225 at code 15, in steps of one finger. The corners
 # span about 13% of k, because the lead resistor with C2 returns more phase than the Z mirrors lose where
 # the MIM and rppd are high, and less where they are low. 34 fixed fingers keep the first step at 2.9%.
-cell.add("pmos", "MPF", ["out", "mp", "vdd", "vdd"], "34 of M5's 40 fingers", w="10.2u", l="5u", ng="34")
+cell.mos("pmos", "MPF", ["out", "mp", "vdd", "vdd"], FIXED, P, note="34 of M5's 40 fingers", w="10.2u", l="5u", ng="34")
+cell.mos("nmos", "MNFB", ["out", "mn", "MNF_t1", "vss"], FIXED, NB, bulk="label", w="10.2u", l="5u", ng="34")
+cell.mos("nmos", "MNFA", ["MNF_t1", "mn", "vss", "vss"], FIXED, NA, note="34 of M6's 40 fingers, as a pair",
+         w="10.2u", l="5u", ng="34")
+cell.wire("out", (FIXED, P + 30), (FIXED, OUT), (FIXED, NB - 30))
+cell.wire("MNF_t1", (FIXED, NB + 30), (FIXED, NA - 30))
+cell.name_wire("MNF_t1", FIXED, NB + 50, "right")
 
-
-def stack(kind, name, bottom, drain, gate, count, width, note, fingers=1):
-    """count equal devices in series from bottom to drain."""
-    for index in range(count):
-        source = bottom if index == 0 else f"{name}_t{index}"
-        top = drain if index == count - 1 else f"{name}_t{index + 1}"
-        cell.add(kind, f"{name}{'ABCDEFGH'[index]}" if count > 1 else name, [top, gate, source, bottom if kind == "nmos" else "vdd"],
-                 note if index == 0 else "", w=width, l="5u", ng=str(fingers))
-
-
-stack("nmos", "MNF", "vss", "out", "mn", 2, "10.2u", "34 of M6's 40 fingers, as a pair", fingers=34)
-
-# P SEGMENTS
-for bit in range(4):
-    fingers = 2 ** bit
-    stack("pmos", f"MP{bit}", "vdd", f"dp{bit}", "mp", 1, f"{0.3 * fingers:.1f}u", f"{fingers} LSB, {fingers} of M5's fingers",
-          fingers=fingers)
-    cell.add("pmos", f"SP{bit}", ["out", f"gb{bit}", f"dp{bit}", "vdd"], "drain switch, on when g high", w="1u", l="0.45u")
-
-# N SEGMENTS
+# SWITCHED SEGMENTS
 # An N unit is a series pair of 0.3u/5u fingers, as in M6.
-for bit in range(4):
+for bit, x in enumerate(SEGMENTS):
     fingers = 2 ** bit
-    stack("nmos", f"MN{bit}", "vss", f"dn{bit}", "mn", 2, f"{0.3 * fingers:.1f}u", f"{fingers} LSB, {fingers} pairs",
-          fingers=fingers)
-    cell.add("nmos", f"SN{bit}", ["out", f"g{bit}", f"dn{bit}", "vss"], "drain switch", w="0.5u", l="0.45u")
+    width = f"{0.3 * fingers:.1f}u"
+    cell.mos("pmos", f"MP{bit}", [f"dp{bit}", "mp", "vdd", "vdd"], x, P, note=f"{fingers} LSB, {fingers} of M5's fingers",
+             w=width, l="5u", ng=str(fingers))
+    cell.mos("pmos", f"SP{bit}", ["out", f"gb{bit}", f"dp{bit}", "vdd"], x, SP, bulk="label",
+             note="drain switch, on when g high", w="1u", l="0.45u")
+    cell.mos("nmos", f"SN{bit}", ["out", f"g{bit}", f"dn{bit}", "vss"], x, SN, bulk="label", note="drain switch",
+             w="0.5u", l="0.45u")
+    cell.mos("nmos", f"MN{bit}B", [f"dn{bit}", "mn", f"MN{bit}_t1", "vss"], x, NB, bulk="label", w=width, l="5u",
+             ng=str(fingers))
+    cell.mos("nmos", f"MN{bit}A", [f"MN{bit}_t1", "mn", "vss", "vss"], x, NA, note=f"{fingers} LSB, {fingers} pairs",
+             w=width, l="5u", ng=str(fingers))
+    cell.wire(f"dp{bit}", (x, P + 30), (x, SP - 30))
+    cell.name_wire(f"dp{bit}", x, P + 50, "left")
+    cell.wire("out", (x, SP + 30), (x, OUT), (x, SN - 30))
+    cell.wire(f"dn{bit}", (x, SN + 30), (x, NB - 30))
+    cell.name_wire(f"dn{bit}", x, SN + 50, "left")
+    cell.wire(f"MN{bit}_t1", (x, NB + 30), (x, NA - 30))
+    cell.name_wire(f"MN{bit}_t1", x, NB + 50, "right")
+    cell.wire(f"gb{bit}", (x - 40, SP), (x - 70, SP))
+    cell.label(f"gb{bit}", x - 70, SP, "left")
+    cell.wire(f"g{bit}", (x - 40, SN), (x - 70, SN))
+    cell.label(f"g{bit}", x - 70, SN, "left")
 
-# CODE INVERTERS
-for bit in range(4):
-    cell.add("pmos", f"MIP{bit}", [f"gb{bit}", f"g{bit}", "vdd", "vdd"], "static inverter", w="1u", l="0.45u")
-    cell.add("nmos", f"MIN{bit}", [f"gb{bit}", f"g{bit}", "vss", "vss"], "static inverter", w="0.5u", l="0.45u")
+# GATE LINES AND RAILS OF THE COPIES
+for x in [FIXED, *SEGMENTS]:
+    cell.wire("vdd", (x, VDD), (x, P - 30))
+    cell.wire("vss", (x, NA + 30), (x, VSS))
+    cell.wire("mp", (x - 40, MP_BUS), (x - 40, P))
+    cell.wire("mn", (x - 40, MN_BUS), (x - 40, NA), (x - 40, NB))
 
 # WIRE LOADS
-cell.add("cpara", "CW1", ["out", "vss"], "output routing to the pin", C="30f")
-cell.add("cpara", "CW2", ["mp", "vss"], "", C="10f")
-cell.add("cpara", "CW3", ["mn", "vss"], "", C="10f")
+LOADS = VSS + 150
+cell.heading("WIRE LOADS", SEGMENTS[0] - 100, VSS + 50)
+loads = [("CW1", "out", "output routing to the pin", "30f"), ("CW2", "mp", "", "10f"), ("CW3", "mn", "", "10f")]
+columns = [SEGMENTS[0] + 160 + 240 * index for index in range(len(loads))]
+cell.wire("vss", (SEGMENTS[0] + 60, VSS), (SEGMENTS[0] + 60, LOADS + 30), (columns[-1], LOADS + 30))
+for (name, net, note, farads), x in zip(loads, columns):
+    cell.cap(name, [net, "vss"], x, LOADS, note, C=farads)
+    cell.wire(net, (x, LOADS - 30), (x, LOADS - 50), (x - 30, LOADS - 50))
+    cell.label(net, x - 30, LOADS - 50, "left")
 
 cell.write(Path(__file__).parent)
