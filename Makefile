@@ -66,12 +66,24 @@ plots: all layout extracted
 	$(PYTHON) doc/layout_plot.py
 	$(PYTHON) doc/schematic_plot.py
 
+# MODEL
+# The model bench at each corner, outside CI. Its parameter sets go to tests/cases/, its record to
+# doc/model.rst, and the tester logs that it writes to tests/cases/logs/.
+MODEL_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+
+.PHONY: model
+model: all layout extracted
+	@for corner in $(MODEL_CORNERS); do rm -rf build/model/$$corner; \
+	  signoff sim signoff/medtrimfilter.toml model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; done
+	$(PYTHON) -m model.record build/model tests/cases doc/model.rst
+	$(PYTHON) tests/cases/make_logs.py
+
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all layout extracted
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -1,10 +1,11 @@
 import argparse
+import math
 import os
 import sys
 import tomllib
 from pathlib import Path
 
-from . import procedure
+from . import log, procedure
 from .command import FAILURES
 from .testbench import ROOT, Setup, SimulationError, kit_header, run_folder
 from .tester import SpiceTester
@@ -57,6 +58,58 @@ def table(result, corner):
     return "\n".join(f"{name:<{width}}  {value!s:>10}  {unit}".rstrip() for name, value, unit in rows)
 
 
+def trimmed_limits():
+    """The rows that a trimmed part must meet, from the locked limits."""
+    try:
+        table = tomllib.loads(LIMITS.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise log.LogError(f"cannot read the limits from {LIMITS}: {error}") from None
+    rows = {row.get("name"): row for row in table.get("spec", [])}
+    missing = [name for name in ("f0", "q", "gain", "offset") if name not in rows]
+    if missing:
+        raise log.LogError(f"{LIMITS} has no row {', '.join(missing)}")
+    return {name: (rows[name].get("min", -math.inf), rows[name].get("max", math.inf)) for name in ("f0", "q", "gain", "offset")}
+
+
+def misses(result, limits):
+    codes, search = result.codes, result.search
+    final = search.response(codes)
+    figures = {"f0": final.f0 / 1e3, "q": final.q, "gain": final.gain_db, "offset": abs(search.offset(codes))}
+    return [f"{name} {value:.4g} outside {limits[name][0]:g} to {limits[name][1]:g}"
+            for name, value in figures.items() if not limits[name][0] <= value <= limits[name][1]]
+
+
+def from_log(arguments):
+    """One step of the tester's procedure on its log: the next reading to take, or the codes to store."""
+    try:
+        limits = trimmed_limits()
+        tester = log.LogTester(log.read(arguments.log))
+        result = procedure.trim(tester, strict=True)
+        failed = misses(result, limits)
+        text = table(result, f"log {Path(arguments.log).name}")
+    except log.NextMeasurement as need:
+        codes = need.codes
+        print(f"next rx={codes.rx} gain={codes.gain} offset={codes.offset} measure={need.kind}")
+        return 0
+    except (log.LogError, *FAILURES) as error:
+        print(f"trim: {arguments.log}: {error}", file=sys.stderr)
+        return 1
+    unused = tester.unused()
+    if unused:
+        print(f"trim: {arguments.log}: readings the procedure never asked for, so the log is of another part or "
+              f"procedure: {', '.join(unused)}", file=sys.stderr)
+        return 1
+    print(text)
+    if failed:
+        print(f"reject: {'; '.join(failed)}")
+        return 2
+    print(f"store rx={result.codes.rx} gain={result.codes.gain} offset={result.codes.offset}")
+    if arguments.store:
+        Path(arguments.store).write_text("rx,gain,offset\n"
+                                         f"{result.codes.rx},{result.codes.gain},{result.codes.offset}\n")
+    return 0
+
+
 def main(argv=None, tester=None):
     parser = argparse.ArgumentParser(prog="python3 -m trim", description="Trim medtrimfilter as the production tester does.")
     parser.add_argument("--corner", default="tt", help="a corner of the limits file (default tt)")
@@ -64,7 +117,13 @@ def main(argv=None, tester=None):
     parser.add_argument("--header", help="model header to use instead of the corner's")
     parser.add_argument("--netlist", nargs="+", help="circuit files after the header (default: build cells, core, top)")
     parser.add_argument("--folder", help="run folder (default build/trim/CORNER)")
+    parser.add_argument("--log", help="a tester's log (CSV): decide the next reading, or the codes to store")
+    parser.add_argument("--store", help="with --log, a CSV file for the codes to store, written only for a good part")
     arguments = parser.parse_args(argv)
+    if arguments.store and not arguments.log:
+        parser.error("--store needs --log")
+    if arguments.log:
+        return from_log(arguments)
 
     progress = None
     try:

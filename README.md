@@ -69,12 +69,32 @@ The crossings of the specification's ranges are in `doc/crossings.rst`, and the 
 make          # netlists the xschem cells into build/
 make trim     # the tester's procedure at tt: codes and the trimmed table
 make layout   # build/core.gds from layout/core.tcl, and the core's LVS netlist
+make extracted  # build/core_merged.spice, the extracted core that the whole-filter benches simulate
 make test     # pytest, then signoff run on each configuration in signoff/
-make plots    # doc/response.png (five trims on the extracted core) and doc/core_layout.png
+make plots    # the datasheet's curves, the layout picture and the two schematic pictures
 make crossings  # trim and block benches at the crossings of the ranges, outside CI
 ```
 
 `.ci/run` installs the Python packages it needs and calls `make test`.
+
+### Trim on the tester
+
+The same procedure that the benches use runs on a tester's log. The log is a CSV file with the header
+`rx,gain,offset,f0_khz,q,gain_db,iout_na`, one reading a line: an AC reading fills `f0_khz`, `q` and
+`gain_db`, a DC reading fills `iout_na` (the output current, positive out of iout). Lines starting with
+`#` are comments. Each call reads the whole log and prints one decision:
+
+```
+python3 -m trim --log part.csv --store codes.csv
+next rx=22 gain=8 offset=0 measure=ac     # apply these codes, take this reading, append it, call again
+store rx=25 gain=6 offset=1               # the codes to store; written to codes.csv
+reject: q 2.41 outside 1.7 to 2.3         # the part trims but misses a row at its codes (exit 2)
+```
+
+A missing, garbled or implausible reading, a code outside its range, a reading that the procedure never
+asked for, or a part whose target lies outside the trim range stops with a message on stderr and exit 1,
+and nothing is stored. The limits for the reject come from `signoff/medtrimfilter.limits.toml`. Example
+logs written by the model are in `tests/cases/logs/` (`tests/cases/make_logs.py`).
 
 ## Tools
 
