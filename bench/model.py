@@ -18,6 +18,7 @@ from model import Filter, ModelError, Parameters, draws  # noqa: E402
 from model import blocks, noise  # noqa: E402
 from model.parameters import MISMATCH  # noqa: E402
 from trim import procedure  # noqa: E402
+from trim.command import figure_lines  # noqa: E402
 from trim.measure import MeasureError  # noqa: E402
 from trim.raw import RawError  # noqa: E402
 from trim.testbench import SOURCE_FARADS, SOURCE_OHMS, Codes, DeadError, FallbackError, Setup, SimulationError  # noqa: E402
@@ -232,13 +233,12 @@ def main():
     finally:
         progress_log.close()
 
-    for figure, value in figures.items():
-        if not isinstance(value, float) or not math.isfinite(value):
-            print(f"model: figure {figure} came out as {value!r}", file=sys.stderr)
-            return 1
+    lines = figure_lines("model", figures)
+    if lines is None:
+        return 1
     parameters.write(folder / "model_parameters.json")
     (folder / "model_report.json").write_text(json.dumps(report, indent=1) + "\n")
-    print("\n".join(f"{figure} = {value:.6g}" for figure, value in figures.items()), flush=True)
+    print("\n".join(lines), flush=True)
     return 0
 
 

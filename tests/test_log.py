@@ -6,7 +6,7 @@ from conftest import ROOT, StandIn
 
 from trim import procedure
 from trim.__main__ import main
-from trim.log import COLUMNS, LogError, read
+from trim.log import COLUMNS, LogError, format_row, read
 from trim.testbench import Codes
 
 HEADER = ",".join(COLUMNS)
@@ -29,9 +29,8 @@ class StandInPart:
 
 def reading(part, codes, kind):
     if kind == "ac":
-        found = part.response(codes)
-        return f"{codes.rx},{codes.gain},{codes.offset},{found.f0 / 1e3:.6f},{found.q:.6f},{found.gain_db:.6f},"
-    return f"{codes.rx},{codes.gain},{codes.offset},,,,{part.offset(codes):.6f}"
+        return format_row(codes, response=part.response(codes))
+    return format_row(codes, iout_na=part.offset(codes))
 
 
 def run_tester(part, path, capsys, store=None, steps=60):

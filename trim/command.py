@@ -39,11 +39,19 @@ def run(name, measure):
     finally:
         progress_log.close()
 
+    lines = figure_lines(name, figures)
+    if lines is None:
+        return 1
+    print("\n".join(lines), flush=True)
+    return 0
+
+
+def figure_lines(name, figures):
+    """The lines 'figure = value' for the signoff tool, or None (with the reason on stderr) for a bad value."""
     lines = []
     for figure, value in figures.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             print(f"{name}: figure {figure} came out as {value!r}", file=sys.stderr)
-            return 1
+            return None
         lines.append(f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.6g}")
-    print("\n".join(lines), flush=True)
-    return 0
+    return lines

@@ -35,6 +35,13 @@ class Row:
     iout_na: float = None
 
 
+def format_row(codes, response=None, iout_na=None):
+    """One log line: an AC reading, a DC reading, or both at the same codes."""
+    ac = f"{response.f0 / 1e3:.6f},{response.q:.6f},{response.gain_db:.6f}" if response else ",,"
+    dc = f"{iout_na:.6f}" if iout_na is not None else ""
+    return f"{codes.rx},{codes.gain},{codes.offset},{ac},{dc}"
+
+
 def _number(text, column, line):
     try:
         value = float(text)

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from trim import procedure  # noqa: E402
 from trim.__main__ import main as trim_main  # noqa: E402
-from trim.log import COLUMNS  # noqa: E402
+from trim.log import COLUMNS, format_row  # noqa: E402
 from trim.testbench import Codes  # noqa: E402
 
 CASES = ROOT / "tests/cases"
@@ -42,9 +42,8 @@ class Part:
 
 def reading(part, codes, kind):
     if kind == "ac":
-        found = part.response(codes)
-        return f"{codes.rx},{codes.gain},{codes.offset},{found.f0 / 1e3:.6f},{found.q:.6f},{found.gain_db:.6f},"
-    return f"{codes.rx},{codes.gain},{codes.offset},,,,{part.offset(codes):.6f}"
+        return format_row(codes, response=part.response(codes))
+    return format_row(codes, iout_na=part.offset(codes))
 
 
 def tool(path):
