@@ -32,13 +32,16 @@ The core (conveyors A and B and the gain mirror) is drawn in `layout/core.tcl` a
 checks at zero, and Rx of A within 0.16% of Rx of B at every corner (SIGNOFF PASS, 2026-12-24).
 
 The table comes from `signoff run signoff/medtrimfilter.toml` in `.ci/run` on a clean clone of commit
-4079fd3 (2026-12-24, 12 minutes on 8 cores, SIGNOFF OPEN with only the model's rows open). Its whole-filter
-benches (trim, function, thd, noise, supply, stability, source, startup, operating) simulate the core as
-Magic extracts it from the layout, with its parallel fingers merged into devices with m (`make extracted`,
-`layout/merge.py`), and the bias distributor, both DACs, C1, C2 and the lead resistor from their schematics.
-The block benches (cccii, gain_mirror, rx_dac, ofs_dac, bias_dist, vag_step) simulate schematics. A deck
-of a whole-filter bench names the source of its core in its second line
-(`* core from cells.spice: core, extracted by the project`).
+7d283ed (2026-12-24, 12 minutes on 8 cores). Every row was met there, and the only item in error was the
+planted gain-mirror fault, whose patch no longer applied to the rewritten schematic generator; the patch
+was redrawn for the wired sheet, and `tests/test_faults.py` now checks that every planted fault applies.
+Its whole-filter benches (trim, function, thd, noise, supply, stability, source, startup, operating, model)
+simulate the core as Magic extracts it from the layout, with its parallel fingers merged into devices with m
+(`make extracted`, `layout/merge.py`), and the bias distributor, both DACs, C1, C2 and the lead resistor
+from their schematics. The block benches (cccii, gain_mirror, rx_dac, ofs_dac, bias_dist, vag_step)
+simulate schematics. A deck of a whole-filter bench names the source of its core in its second line
+(`* core from cells.spice: core, extracted by the project`). The model (`model/`, `doc/model.rst`) takes
+its terms from block runs at the same corner and is compared with one whole-filter AC of the extracted core.
 
 | Row | Limit | Range over the corners | Worst at |
 |---|---|---|---|
@@ -49,19 +52,23 @@ of a whole-filter bench names the source of its core in its second line
 | output offset before trim (reported) | none | mean -3.0 nA, sigma 9.5 nA, 32.1 nA at most | tt, 30 samples |
 | f0, Q and gain after trim, 30 samples | as above | 49.68 to 50.30 kHz, 1.95 to 2.02, -0.098 to +0.102 dB | tt |
 | THD, 0.5 uA peak at 50 kHz | -40 dB at most | -53.3 dB | tt |
-| output noise, 1 to 200 kHz | 2 nA rms at most | 0.64 to 0.93 nA | slow_hot |
+| output noise, 1 Hz to 200 kHz (holds the 1 to 200 kHz band) | 2 nA rms at most | 0.64 to 0.93 nA | slow_hot |
 | supply current | 40 uA at most | 14.0 uA | tt |
 | selectivity (function_tt, function) | 15 dB at least | 19.1 to 20.2 dB | slow_hot |
 | ringing decay after a step | 20 dB at least | 61.4 to 69.7 dB | fast_hot |
 | start-up to vag within 1% and iout within 3 nA | 1000 us at most | 453 to 541 us | slow_hot |
 | vag in the whole filter, Rx codes 0 and 63 | 0.42 to 0.45 vdd | 0.434 to 0.443 vdd | slow_cold |
 | Y room of conveyor B below and above vag | 200 mV at least | 237 mV and 233 mV at least | fast_cold, slow_cold |
-| model f0 against transistors | 3% at most | not built | |
+| model f0 against the extracted core | 3% at most | 0.07 to 0.12% | fast_hot |
+| model f0 drift, -20 to 70 C, codes trimmed at 27 C (stretch) | 15% at most | 8.2 to 8.5% | fast_cold |
+| model trim yield, 2000 draws (stretch) | 99% at least | 100% | every corner |
 
 The gain codes found are 3 to 9 of 0 to 15 over the corners and 6 to 7 over the 30 samples, which leaves
 at least three codes on each side.
-The crossings of the specification's ranges are in `doc/crossings.rst`, and the review of this landing in
-`doc/design_review.rst`.
+
+The datasheet is `doc/datasheet.rst`. The crossings of the specification's ranges are in
+`doc/crossings.rst`, the review of the design in `doc/design_review.rst`, and the design failures met on
+the way in `doc/failures.rst`.
 
 ## Use
 
@@ -73,6 +80,7 @@ make extracted  # build/core_merged.spice, the extracted core that the whole-fil
 make test     # pytest, then signoff run on each configuration in signoff/
 make plots    # the datasheet's curves, the layout picture and the two schematic pictures
 make crossings  # trim and block benches at the crossings of the ranges, outside CI
+make model    # the model bench at the five corners: tests/cases/model_*.json, doc/model.rst and the logs
 ```
 
 `.ci/run` installs the Python packages it needs and calls `make test`.
@@ -103,7 +111,7 @@ logs written by the model are in `tests/cases/logs/` (`tests/cases/make_logs.py`
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), and xschem for the leaf cells.
 - Magic for the layout, with the kit's own device procs; KLayout's Python module (klayout) for the
   project's own rule checks and the layout picture.
-- Python 3.11 with numpy and pytest; matplotlib for `make plots` only.
+- Python 3.11 with numpy, pytest and matplotlib.
 
 ## Files
 
@@ -111,9 +119,10 @@ logs written by the model are in `tests/cases/logs/` (`tests/cases/make_logs.py`
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, each typed out by the Python file of the same name |
 | `netlist/` | `core.spice` (conveyors A and B and the gain mirror) and `medtrimfilter.spice` (top level) |
-| `layout/` | `core.tcl`, the Magic script of the core, and `rules.py`, the own LU.b and wide-metal checks |
+| `layout/` | `core.tcl`, the Magic script of the core, `rules.py`, the own LU.b and wide-metal checks, and `merge.py` |
 | `bench/` | block decks and the whole-filter command benches |
-| `trim/` | the tester's trim procedure, its ngspice tester and the bench environment |
+| `trim/` | the tester's trim procedure, its ngspice tester, the tester-log mode and the bench environment |
+| `model/` | the filter's error and noise model, whose terms come from block runs (`bench/model.py`) |
 | `tests/` | pytest, with its own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations (filter and drawn core), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, crossings, plots and their generators |
