@@ -241,7 +241,7 @@ Matching
      - as above
      - extracted
    * - Gain codes found, 30 samples at tt
-     - 6 to 7
+     - 5 to 7
      - 2 spare each side
      - extracted
    * - Trim yield, 2000 draws at each corner

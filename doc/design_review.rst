@@ -164,7 +164,7 @@ simulate the core extracted from ``layout/core.tcl``.
      - The corners used gain codes 2 to 14 and mismatch reached code 15.
      - moderate
      - One-finger gain steps, k = (34 + code)/40. The corners trim at codes 3 to 9 and the 30 samples
-       at codes 5 and 6.
+       at codes 5 to 7 (clean-clone CI of 11a3db6).
      - rows ``gain_spare_low``, ``gain_spare_high`` and their mismatch rows (at least 2 codes each
        side); printed ``gain_spare_low``, ``gain_spare_high``
    * - F5

@@ -32,9 +32,8 @@ The core (conveyors A and B and the gain mirror) is drawn in `layout/core.tcl` a
 checks at zero, and Rx of A within 0.16% of Rx of B at every corner (SIGNOFF PASS, 2026-12-24).
 
 The table comes from `signoff run signoff/medtrimfilter.toml` in `.ci/run` on a clean clone of commit
-7d283ed (2026-12-24, 12 minutes on 8 cores). Every row was met there, and the only item in error was the
-planted gain-mirror fault, whose patch no longer applied to the rewritten schematic generator; the patch
-was redrawn for the wired sheet, and `tests/test_faults.py` now checks that every planted fault applies.
+11a3db6 (2026-12-24, 11 minutes on 8 cores), which ended in SIGNOFF PASS for both configurations with
+every row met, the two stretch rows printed and the three planted faults caught, and nothing pending.
 Its whole-filter benches (trim, function, thd, noise, supply, stability, source, startup, operating, model)
 simulate the core as Magic extracts it from the layout, with its parallel fingers merged into devices with m
 (`make extracted`, `layout/merge.py`), and the bias distributor, both DACs, C1, C2 and the lead resistor
@@ -63,7 +62,7 @@ its terms from block runs at the same corner and is compared with one whole-filt
 | model f0 drift, -20 to 70 C, codes trimmed at 27 C (stretch) | 15% at most | 8.2 to 8.5% | fast_cold |
 | model trim yield, 2000 draws (stretch) | 99% at least | 100% | every corner |
 
-The gain codes found are 3 to 9 of 0 to 15 over the corners and 6 to 7 over the 30 samples, which leaves
+The gain codes found are 3 to 9 of 0 to 15 over the corners and 5 to 7 over the 30 samples, which leaves
 at least three codes on each side.
 
 The datasheet is `doc/datasheet.rst`. The crossings of the specification's ranges are in
@@ -74,7 +73,7 @@ the way in `doc/failures.rst`.
 
 ```
 make          # netlists the xschem cells into build/
-make trim     # the tester's procedure at tt: codes and the trimmed table
+make trim     # the tester's procedure at tt on the schematic core (r23 g8 s+1): codes and the trimmed table
 make layout   # build/core.gds from layout/core.tcl, and the core's LVS netlist
 make extracted  # build/core_merged.spice, the extracted core that the whole-filter benches simulate
 make test     # pytest, then signoff run on each configuration in signoff/
