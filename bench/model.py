@@ -1,12 +1,10 @@
 import datetime
 import json
-import math
 import os
 import re
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +17,7 @@ from model import blocks, noise  # noqa: E402
 from model.parameters import MISMATCH  # noqa: E402
 from trim import procedure  # noqa: E402
 from trim.command import figure_lines  # noqa: E402
+from trim.limits import BINDING, binding_rows  # noqa: E402
 from trim.measure import MeasureError  # noqa: E402
 from trim.raw import RawError  # noqa: E402
 from trim.testbench import SOURCE_FARADS, SOURCE_OHMS, Codes, DeadError, FallbackError, Setup, SimulationError  # noqa: E402
@@ -30,8 +29,6 @@ MISMATCH_SEED = 1
 DRAWS = 2000
 DRAW_SEED = 1
 AROUND = (0.9, 0.97, 1.03, 1.1)        # loop bias points around one code's, for the drift runs
-LIMITS = ROOT / "signoff/medtrimfilter.limits.toml"
-BINDING = ("f0", "q", "gain", "offset")
 FAILURES = (ModelError, procedure.TrimError, SimulationError, MeasureError, RawError)
 STARTED = time.monotonic()
 SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -42,18 +39,6 @@ def spice_number(text):
     if not match:
         raise ModelError(f"{text!r} is not a SPICE number")
     return float(match[1]) * SUFFIXES.get(match[2], 1)
-
-
-def binding_rows():
-    """The binding rows that a trimmed draw must meet, from the locked limits."""
-    try:
-        rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ModelError(f"cannot read the rows from {LIMITS}: {error}") from None
-    missing = [name for name in BINDING if name not in rows]
-    if missing:
-        raise ModelError(f"{LIMITS} has no row {', '.join(missing)}")
-    return {name: (rows[name].get("min", -math.inf), rows[name].get("max", math.inf)) for name in BINDING}
 
 
 def commit():

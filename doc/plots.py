@@ -3,7 +3,6 @@ import datetime
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,7 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from trim import measure, raw  # noqa: E402
+from trim import limits, measure, raw  # noqa: E402
 from trim.command import FAILURES  # noqa: E402
 from trim.testbench import LOAD_FARADS, LOAD_OHMS, Codes, Setup, deck, kit_header, plot, run_folder, simulate  # noqa: E402
 from trim.tester import SpiceTester  # noqa: E402
@@ -24,7 +23,6 @@ from trim.tester import SpiceTester  # noqa: E402
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 CELLS = ["rx_dac", "ofs_dac", "bias_dist"]
 CORE = ROOT / "build/core_merged.spice"  # make extracted
-LIMITS = ROOT / "signoff/medtrimfilter.limits.toml"
 FOLDER = ROOT / "build/plots"
 WORKERS = 2  # ngspice runs at a time
 
@@ -49,12 +47,9 @@ def stamp():
 
 def setup_at(corner, folder):
     """A run folder and bench setup at a corner of the limits file, outside the signoff tool."""
-    try:
-        known = {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("corner", [])}
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PlotError(f"cannot read the corners from {LIMITS}: {error}") from None
+    known = limits.corners()
     if corner not in known:
-        raise PlotError(f"no corner {corner} in {LIMITS}")
+        raise PlotError(f"no corner {corner} in {limits.LIMITS}")
     row = known[corner]
     folder = run_folder(folder)
     header = folder / "header.spice"

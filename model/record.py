@@ -2,30 +2,21 @@ import argparse
 import dataclasses
 import json
 import sys
-import tomllib
 from pathlib import Path
 
+from trim import limits
 from trim.testbench import Codes
 
 from .filter import Filter
 from .parameters import ModelError, Parameters
 
-ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff/medtrimfilter.limits.toml"
 FIGURES = ("f0_error_pct", "drift_pct", "yield_pct", "noise_na")
 CODES_SHOWN = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 PATHS = ("conveyor A and output copy", "conveyor B", "vag", "vagq", "offset DAC", "total")
 
 
 def corners():
-    try:
-        table = tomllib.loads(LIMITS.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ModelError(f"cannot read the corners from {LIMITS}: {error}") from None
-    names = [corner["name"] for corner in table.get("corner", [])]
-    if not names:
-        raise ModelError(f"{LIMITS} names no corner")
-    return names
+    return list(limits.corners())
 
 
 def report_of(runs, corner):
@@ -260,7 +251,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         found = {corner: report_of(options.runs, corner) for corner in corners()}
-    except ModelError as error:
+    except (ModelError, limits.LimitsError) as error:
         print(f"model record: {error}", file=sys.stderr)
         return 1
     for corner, (_, parameters) in found.items():

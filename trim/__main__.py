@@ -1,25 +1,15 @@
 import argparse
-import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 from . import log, procedure
 from .command import FAILURES
+from .limits import LIMITS, binding_rows, corners
 from .testbench import ROOT, Setup, SimulationError, kit_header, run_folder
 from .tester import SpiceTester
 
 CELLS = ["cccii", "gain_mirror", "rx_dac", "ofs_dac", "bias_dist"]
-LIMITS = ROOT / "signoff/medtrimfilter.limits.toml"
-
-
-def corners():
-    try:
-        table = tomllib.loads(LIMITS.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SimulationError(f"cannot read the corners from {LIMITS}: {error}") from None
-    return {corner["name"]: corner for corner in table.get("corner", [])}
 
 
 def setup_from(arguments):
@@ -58,19 +48,6 @@ def table(result, corner):
     return "\n".join(f"{name:<{width}}  {value!s:>10}  {unit}".rstrip() for name, value, unit in rows)
 
 
-def trimmed_limits():
-    """The rows that a trimmed part must meet, from the locked limits."""
-    try:
-        table = tomllib.loads(LIMITS.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise log.LogError(f"cannot read the limits from {LIMITS}: {error}") from None
-    rows = {row.get("name"): row for row in table.get("spec", [])}
-    missing = [name for name in ("f0", "q", "gain", "offset") if name not in rows]
-    if missing:
-        raise log.LogError(f"{LIMITS} has no row {', '.join(missing)}")
-    return {name: (rows[name].get("min", -math.inf), rows[name].get("max", math.inf)) for name in ("f0", "q", "gain", "offset")}
-
-
 def misses(result, limits):
     codes, search = result.codes, result.search
     final = search.response(codes)
@@ -82,7 +59,7 @@ def misses(result, limits):
 def from_log(arguments):
     """One step of the tester's procedure on its log: the next reading to take, or the codes to store."""
     try:
-        limits = trimmed_limits()
+        limits = binding_rows()
         tester = log.LogTester(log.read(arguments.log))
         result = procedure.trim(tester, strict=True)
         failed = misses(result, limits)
