@@ -111,8 +111,9 @@ Characteristics
 The corners are tt (27 C, 3.3 V), slow_cold (ss, -20 C, 3.0 V), slow_hot (ss, 70 C, 3.0 V), fast_cold (ff,
 -20 C, 3.6 V) and fast_hot (ff, 70 C, 3.6 V), each with the codes that the tester's procedure finds there. The
 source column says where a figure comes from: extracted (the drawn core as extracted, with the rest of the
-macro from its schematics), schematic, or model. Transistor figures come from the clean-clone CI run of
-commit 4079fd3 (2026-12-24) and model figures from ``make model`` at commit 7d283ed (2026-12-24).
+macro from its schematics), schematic, or model. The figures come from the clean-clone CI run of commit
+11a3db6 (2026-12-24), except the model's noise by path, which comes from ``make model`` at commit 7d283ed
+(2026-12-24).
 
 .. list-table::
    :header-rows: 1
