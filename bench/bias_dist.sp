@@ -1,4 +1,4 @@
-* bias_dist: DC levels, mirror ratios and supply current
+* bias_dist: DC levels, mirror ratios, supply current and quiet-tap noise
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -18,7 +18,7 @@ cref iref 0 1p
 
 * RX DAC LOOP BIAS SINK
 vsdac ibdac ndac 0
-idac ndac 0 0.5u
+idac ndac 0 0.35u
 
 * TRIM DAC DIODES
 vsrx iref_rx nrx 0
@@ -36,7 +36,7 @@ xnb nb nb 0 0 sg13_hv_nmos w=2u l=5u
 rx vag nx 130k
 vx nx 0 {0.435*vdd}
 cx vag 0 0.5p
-iy vagq 0 3n
+iy vagq 0 dc 3n ac 1
 
 .control
 tran 1u 400u
@@ -63,6 +63,24 @@ echo "iba_ratio = $&ratio_a"
 echo "ibb_ratio = $&ratio_b"
 echo "iref_rx_na = $&rx_na"
 echo "iref_ofs_na = $&ofs_na"
+let block = i_vdd*1e6
 echo "idd_bias_ua = $&own"
+echo "idd_block_ua = $&block"
+
+* QUIET-TAP NOISE AT THE FILTER OUTPUT
+* Y of conveyor A reaches iout through Ix = -Vy/Rx * s^2/(s^2 + s w0/Q + w0^2), a high-pass at f0 with a
+* peak of Q/Rx, because the loop holds Ix at zero at DC. The vagq spectrum is weighted by that transfer
+* at f0 = 50 kHz, Q = 2 and Rx = 171 kOhm and integrated from 1 to 200 kHz.
+noise v(vagq) iy dec 50 1k 200k
+setplot noise1
+let x = frequency/50k
+let weight = x^4/((1 - x^2)^2 + (x/2)^2)/171k^2
+let density = onoise_spectrum^2*weight
+let count = length(frequency)
+let upper = density[1,count-1]
+let lower = density[0,count-2]
+let step = frequency[1,count-1] - frequency[0,count-2]
+let share = sqrt(mean((upper + lower)/2*step)*(count - 1))*1e9
+echo "vagq_noise_na = $&share"
 .endc
 .end

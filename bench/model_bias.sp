@@ -13,6 +13,8 @@ rref ref 0 10meg noisy=0
 cref ref 0 1p
 
 xbias vdd 0 ref ibdac iref_rx iref_ofs iba ibb vag vagq bias_dist
+* The op after the sweep starts afresh, and without a nodeset at the divider tap it found vag dead at -20 C.
+.nodeset v(vag)={10/23*vdd} v(vagq)={10/23*vdd}
 
 * RX DAC
 * The DAC's current into ibdac is an ideal sink here, swept over the code range.

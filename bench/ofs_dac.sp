@@ -10,7 +10,7 @@ xdut vdd 0 iref out s0m s1m s2m s3m s4m s5m ofs_dac
 
 * REFERENCE
 * The bias distributor's cascoded output, about 1 GOhm and 0.1 pF.
-iref vdd iref 250n
+iref vdd iref 125n
 rref iref 0 1g
 cref iref 0 0.1p
 

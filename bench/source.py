@@ -9,13 +9,13 @@ from trim.tester import SpiceTester  # noqa: E402
 
 # DRIVER CASES
 # The codes are found with the bench driver (10 MOhm, 1 pF) and kept while the driver changes, as they
-# would be in the application. The datasheet asks for at least 3 MOhm and no more than 1 pF over the
-# trim condition; 1.5 MOhm and 3 pF more are recorded beside them.
+# would be in the application. The datasheet asks for at least 5 MOhm (29 Rx_A) and no more than 0.5 pF
+# over the trim condition. 3.5 MOhm (20 Rx_A) and 1 pF more are recorded beside them.
 CASES = {
-    "limit": ("3meg", "1p"),
-    "low_r": ("1.5meg", "1p"),
-    "more_c": ("10meg", "2p"),
-    "much_c": ("10meg", "4p"),
+    "limit": ("5meg", "1p"),
+    "low_r": ("3.5meg", "1p"),
+    "more_c": ("10meg", "1.5p"),
+    "much_c": ("10meg", "2p"),
 }
 
 
@@ -27,10 +27,10 @@ def measure(setup, result, progress):
         found[case] = SpiceTester(driver, case).response(result.codes)
         progress(f"driver {source[0]} {source[1]}: {found[case]}")
     return {
-        "gain_at_3meg_db": found["limit"].gain_db - trimmed.gain_db,
-        "gain_at_1p5meg_db": found["low_r"].gain_db - trimmed.gain_db,
-        "f0_at_plus_1pf_pct": (found["more_c"].f0 / trimmed.f0 - 1) * 100,
-        "f0_at_plus_3pf_pct": (found["much_c"].f0 / trimmed.f0 - 1) * 100,
+        "gain_at_5meg_db": found["limit"].gain_db - trimmed.gain_db,
+        "gain_at_3p5meg_db": found["low_r"].gain_db - trimmed.gain_db,
+        "f0_at_plus_0p5pf_pct": (found["more_c"].f0 / trimmed.f0 - 1) * 100,
+        "f0_at_plus_1pf_pct": (found["much_c"].f0 / trimmed.f0 - 1) * 100,
     }
 
 

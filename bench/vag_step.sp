@@ -16,7 +16,7 @@ rref iref 0 10meg
 cref iref 0 1p
 
 * RX DAC LOOP BIAS SINK
-idac ibdac 0 0.5u
+idac ibdac 0 0.35u
 
 * TRIM DAC AND CONVEYOR IB DIODES
 xnrx iref_rx iref_rx 0 0 sg13_hv_nmos w=1u l=10u
@@ -26,8 +26,8 @@ xnb ibb ibb 0 0 sg13_hv_nmos w=2u l=5u
 
 * CONVEYOR B AS IN THE FILTER
 * X on vag, Y held at the analog ground in place of node m, Z into a held node in place of n, and
-* Ib at its typical 0.5 uA from a cascoded mirror output.
-ibconv vdd ibconv 0.5u
+* Ib at its trimmed 0.35 uA from a cascoded mirror output.
+ibconv vdd ibconv 0.35u
 ribconv ibconv 0 1g
 cibconv ibconv 0 0.1p
 vyfix yfix 0 {0.435*vdd}

@@ -100,6 +100,22 @@ MIM units over the kit's area limit
    C1 and C2 were first drawn from 100u x 100u units, above the 5625 um2 that rule MIM.g allows for
    one MIM. They are now 70.7u x 70.7u units of 7.5 pF, eight for C1 and two for C2.
 
+THD at fast_cold, where the trim sets the lowest Ib
+   The signed-off macro gave -38.4 dB at fast_cold on the extracted core. The trim sets Ib near 0.7 of
+   its tt value there, and conveyor B carried 0.71 of its class-AB range. The conveyors are now identical,
+   B's Z ratio of 2 comes from a second Z copy, and C1, C2 are six and three 6.1 pF units, so each
+   conveyor carries 0.5 uA peak at 0.24 uA of Ib at fast_cold. The weaker half keeps 0.258 of its
+   quiescent current at that swing (row cccii_ab_share, bench cccii, fast_cold, 2026-12-24).
+
+PMOS loop device widened for symmetry
+   A 5.9u PMOS loop device, 4.9 times the NMOS one as before, gave -35.6 dB of HD2 at fast_cold on the
+   schematic core. The N-P balance moves with temperature, and 4.7 times (5.6u) splits it between -20
+   and 70 C: -44.4 dB at fast_cold and -49.6 dB at tt (bench thd, schematic core, 2026-12-24).
+
+MIM units under the 55 pF budget
+   The 70.7u units of 7.5 pF gave no count near C1 = 2 C2 = 36.6 pF. The units are 63.8u x 63.8u
+   (6.1 pF), six for C1 and three for C2, so Q rests on a unit count.
+
 Trim DACs
 ---------
 
@@ -156,6 +172,41 @@ Y window sweep past the window's edge
 Loop-bias mirror headroom
    A single 0.5u/10u diode for the PMOS cascode bias left the Ib mirror 0.27 V at 1 uA, which is not
    saturated at slow_cold. A two-device stack gives at least 2.45 V of compliance.
+
+Quiet tap in a quarter of the area
+   An rppd and cap_cmim filter cannot hold the quiet tap's noise under 0.1 nA at the output in
+   2,500 um². With 2.9 MOhm at the tap the MIM would need about 5.5 pF, or 3,700 um². The divider's own
+   resistance at the tap is now the filter resistor, and a 200u/10u NMOS gate in inversion gives 9 pF in
+   2,000 um² (0.062 nA at tt through the high-pass from Y of conveyor A, bench bias_dist, 2026-12-24).
+   Read flat as the tap noise over Rx, the same spectrum gives 0.117 nA.
+
+vag step hid the loop's ringing
+   With the follower sink equal to the follower's 1 uA bias, the 1 uA load step cut the follower off and
+   the deck measured slewing: 4 to 8% overshoot, while vag moved by +36 and -147 mV (tt). A 1.2 uA sink
+   keeps the follower conducting, and the step then showed the small-signal overshoot of 20 to 29%.
+   A 10u/2u input pair in place of 20u/4u takes 0.2 pF of gate off vag, and a 6u by 6u compensation MIM
+   gives 10 to 18% with at most 1.63 kOhm from 1 to 200 kHz (bench vag_step, five corners, 2026-12-24).
+
+Mirror pole of the vag amplifier
+   At a 0.25 uA tail the 2u/10u PMOS mirror put its pole near the loop's unity-gain frequency, and with
+   a 6u compensation MIM the step overshot by 21 to 26%. A 1u/2u mirror moves the pole above 15 MHz.
+
+iref_rx followed vdd again
+   To save the vcn branch the NMOS cascode gate was put on vag. iref_rx then moved 0.56% between 3.0
+   and 3.6 V at tt, as it did on a divider tap. The two-diode vcn stack is back, fed at 60 nA (0.014%).
+
+Divider area at a third of the current
+   Cutting the divider to 0.28 uA with 23 rppd units of 0.5u/1000u took 11,500 um² of resistor. rhigh
+   has five times the sheet resistance, and 23 units of 0.5u/200u take 2,300 um² for the same ratio
+   (vag 0.4296 to 0.4332 vdd over the corners, bench bias_dist, 2026-12-24).
+
+Model bias deck dead at -20 C
+   The model's bias_dist deck runs an op after its DC sweep, and with the low-current vag driver Newton
+   found vag at 0.22 vdd at -20 C. A nodeset at the divider tap on vag and vagq finds the live point.
+
+DAC reference ratio read with the bench's iref
+   The bench's 1 uA iref has 10 MOhm beside it, so 0.92 uA reaches MR0, and a 0.59u sink sized on an
+   ideal 1 uA gave 114 nA for iref_rx. The sink is 0.64u (125.3 nA at tt).
 
 Test benches and tools
 ----------------------

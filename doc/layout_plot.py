@@ -8,6 +8,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parents[1]
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0)}  # up to Metal4
+WIDTH = 1200  # pixels; the height follows the core's aspect
 
 
 def main(gds=ROOT / "build/core.gds", png=ROOT / "doc/core_layout.png"):
@@ -26,7 +27,8 @@ def main(gds=ROOT / "build/core.gds", png=ROOT / "doc/core_layout.png"):
         node.visible = (node.source_layer, node.source_datatype) in SHOWN
         layer.next()
     view.zoom_fit()
-    view.save_image(str(png), 1600, 260)
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(str(png), WIDTH, round(WIDTH * box.height() / box.width()))
     print(f"wrote {png}")
     return 0
 

@@ -1,11 +1,29 @@
-namespace eval cccii {
+# SIZES
+# Finger counts of each device group, as in build/cccii.spice, build/z_copy.spice and
+# build/gain_mirror.spice. The bias pairs take any even count.
+set bias_n_fingers 4    ;# each of MB0A/B, MB1A/B, MB2A/B, fingers of 6u/6u
+set bias_p_fingers 8    ;# each of MB3A/B, MB4A/B, fingers of 6u/6u
+set mirror_fingers 20   ;# each of M5, M7, M6A/B, M8A/B, fingers of 0.3u/5u
+set copy_fingers 20     ;# z_copy MP, MNA and MNB
+set fixed_fingers 17    ;# gain copy MPF, MNFA and MNFB
 
-# PROCEDURES
+namespace eval lay {
+
+variable pitch 5.38     ;# column pitch of the 0.3u/5u fingers
+variable bias_pitch 6.38
+variable step 0.52      ;# Metal3 track pitch
+variable dummy_offset 6.18  ;# from a row's end column to the outer column of its end dummy
+variable spans
+variable markers [dict create]
+variable target [dict create]
+
+# PRIMITIVES
 
 # The kit's draw procs are called directly, because magic::gencell needs a
 # layout window and fails under -dnull. Terminal labels are left out, as the
 # flattened core would hold hundreds of D0 and G0 labels on different nets.
 proc device {type name params} {
+    if {$name in [cellname list allcells]} return
     load $name -silent
     box values 0 0 0 0
     set p [dict merge [::sg13g2::${type}_defaults] {doports 0} $params]
@@ -57,42 +75,102 @@ proc ntie {x1 y1 x2 y2} {
     }
 }
 
-# Tie strip joined on Metal1 to the side spines
-proc spine_tie {y1 y2 x_end width} {
-    rect metal1 0.2 $y1 $x_end $y2
+# Tie strip joined on Metal1 and Via1 to the spine at each end
+proc spine_tie {y1 y2 x1 x2 width} {
+    rect metal1 [expr {min($x1, 0.2)}] $y1 [expr {max($x2, $width - 0.2)}] $y2
     rect via1 0.4 $y1 1.0 $y2
-    if {$x_end >= $width - 0.2} {
-        rect via1 [expr {$width - 1.0}] $y1 [expr {$width - 0.4}] $y2
+    rect via1 [expr {$width - 1.0}] $y1 [expr {$width - 0.4}] $y2
+}
+
+# Metal4 riser joining the tracks of one net
+proc riser {x ys} {
+    set ys [lsort -real $ys]
+    rect metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
+    foreach y $ys {via via3 $x $y}
+}
+
+# Role markers: an empty cell whose boundary covers one finger's gate, read
+# back by layout/centroid.py.
+proc marker {role x y} {
+    variable markers
+    set name mark_$role
+    if {![dict exists $markers $name]} {
+        load $name -silent
+        box values 0 0 0 0
+        property FIXED_BBOX "-2.6 -0.3 2.6 0.3"
+        save $name
+        dict set markers $name 1
+    }
+    load [dict get $::lay::target cell] -silent
+    put $name $x $y
+}
+
+# ROUTING
+# A track height can hold several nets side by side; mark stretches the
+# span of one net at one height over x.
+proc mark {net y x} {
+    variable spans
+    set key [list [format %.3f $y] $net]
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] low high
+        dict set spans $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set spans $key [list $x $x]
     }
 }
 
-# Rail columns reach the tie on Metal1, every other column rises on Metal2
-# to its track, and a column named - is an inner node of a series stack that
-# keeps its patches only. Fingers of 0.3 um get Metal1 and Metal2 patches for the
-# minimum area rules (M1.d, M2.d).
-proc strap {x0 pitch nets rail tie kit1 kit2 tracks {patch1 {}} {patch2 {}}} {
+# Draws every marked span as a Metal3 track and joins the heights of a net
+# on a Metal4 riser at its x. Runs of two nets closer than 0.51 um in both x
+# and y stop the build.
+proc finish {riser_x} {
+    variable spans
+    set landings [dict create]
+    set runs [dict create]
+    dict for {key span} $spans {
+        lassign $key y net
+        lassign $span low high
+        if {[dict exists $riser_x $net]} {
+            set x [dict get $riser_x $net]
+            set low [expr {min($low, $x)}]
+            set high [expr {max($high, $x)}]
+            dict lappend landings $net $y
+        }
+        dict lappend runs $y [list $low $high $net]
+    }
+    set drawn {}
+    dict for {y list} $runs {
+        foreach run $list {
+            lassign $run low high net
+            foreach other $drawn {
+                lassign $other y2 low2 high2 net2
+                if {$net ne $net2 && abs($y - $y2) < 0.51 && $low - $high2 < 0.51 && $low2 - $high < 0.51} {
+                    error "track of $net at $y runs into $net2 at $y2"
+                }
+            }
+            track $y [expr {$low - 0.15}] [expr {$high + 0.15}]
+            lappend drawn [list $y $low $high $net]
+        }
+    }
+    dict for {net ys} $landings {
+        if {[llength $ys] > 1} {riser [dict get $riser_x $net] $ys}
+    }
+}
+
+# BIAS ROWS
+# Columns of a row sit at x0 + k * pitch. Rail columns reach the tie on
+# Metal1, the others rise on Metal2 to their track.
+proc bias_strap {x0 nets rail tie kit1 kit2 heights} {
+    variable bias_pitch
     set k 0
     foreach net $nets {
-        set x [expr {$x0 + $k * $pitch}]
-        if {$net eq "-"} {
-            rect metal1 [expr {$x - 0.15}] [lindex $patch1 0] [expr {$x + 0.15}] [lindex $patch1 1]
-            rect metal2 [expr {$x - 0.15}] [lindex $patch2 0] [expr {$x + 0.15}] [lindex $patch2 1]
-        } elseif {$net eq $rail} {
-            set y1 [expr {min($tie, [lindex $kit1 0])}]
-            set y2 [expr {max($tie, [lindex $kit1 1])}]
-            rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-            if {$patch2 ne ""} {
-                rect metal2 [expr {$x - 0.15}] [lindex $patch2 0] [expr {$x + 0.15}] [lindex $patch2 1]
-            }
+        set x [expr {$x0 + $k * $bias_pitch}]
+        if {$net eq $rail} {
+            rect metal1 [expr {$x - 0.15}] [expr {min($tie, [lindex $kit1 0])}] [expr {$x + 0.15}] [expr {max($tie, [lindex $kit1 1])}]
         } else {
-            set y [dict get $tracks $net]
-            set y1 [expr {min($y - 0.15, [lindex $kit2 0])}]
-            set y2 [expr {max($y + 0.15, [lindex $kit2 1])}]
-            rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+            set y [dict get $heights $net]
+            rect metal2 [expr {$x - 0.15}] [expr {min($y - 0.15, [lindex $kit2 0])}] [expr {$x + 0.15}] [expr {max($y + 0.15, [lindex $kit2 1])}]
             via via2 $x $y
-            if {$patch1 ne ""} {
-                rect metal1 [expr {$x - 0.15}] [lindex $patch1 0] [expr {$x + 0.15}] [lindex $patch1 1]
-            }
+            mark $net $y $x
         }
         incr k
     }
@@ -101,14 +179,16 @@ proc strap {x0 pitch nets rail tie kit1 kit2 tracks {patch1 {}} {patch2 {}}} {
 # Gate strap over the inner fingers. The end fingers are dummies, their pads
 # joined to the outer columns, which sit on the rail. Taps drop to the gate
 # track through Via1 and Via2; side is 1 where the pads lie above the channel.
-proc gates {x0 pitch nf pad reach side taps track} {
+proc bias_gates {x0 nf pad reach side net track} {
+    variable bias_pitch
+    set pitch $bias_pitch
     lassign $pad p1 p2
     foreach x [list $x0 [expr {$x0 + $nf * $pitch}]] dir {1 -1} {
         rect metal1 [expr {$x - 0.15}] [expr {min($p1, $reach)}] [expr {$x + 0.15}] [expr {max($p2, $reach)}]
         rect metal1 [expr {min($x - 0.15, $x + 0.4 * $dir)}] $p1 [expr {max($x + 0.15, $x + 0.4 * $dir)}] $p2
     }
     rect metal1 [expr {$x0 + $pitch + 0.21}] $p1 [expr {$x0 + ($nf - 1) * $pitch - 0.21}] $p2
-    foreach finger $taps {
+    foreach finger [list 2 [expr {$nf / 2}] [expr {$nf - 3}]] {
         set x [expr {$x0 + ($finger + 0.5) * $pitch}]
         if {$side > 0} {
             set v1 $p1
@@ -120,286 +200,63 @@ proc gates {x0 pitch nf pad reach side taps track} {
         rect via1 [expr {$x - 0.15}] $v1 [expr {$x + 0.15}] $v2
         rect metal2 [expr {$x - 0.15}] [expr {min($v1, $track - 0.15)}] [expr {$x + 0.15}] [expr {max($v2, $track + 0.15)}]
         via via2 $x $track
+        mark $net $track $x
     }
 }
 
-# Metal4 riser joining the tracks of one net
-proc riser {x ys} {
-    set ys [lsort -real $ys]
-    rect metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
-    foreach y $ys {via via3 $x $y}
-}
-
-proc draw {} {
-
-    # DEVICES
-    set mirror {w 0.3 l 5 nf 82 conn_gates 0 viagate 0 gate_to_polycont 0.26}
-    device sg13_hv_nmos cccii_mirror_n [dict merge $mirror {topc 1 botc 0}]
-    device sg13_hv_pmos cccii_mirror_p [dict merge $mirror {topc 0 botc 1}]
-    device sg13_hv_nmos cccii_bias_n {w 6 l 10 nf 26 conn_gates 0 viagate 0 topc 1 botc 0}
-    device sg13_hv_pmos cccii_bias_p {w 7 l 10 nf 34 conn_gates 0 viagate 0 topc 0 botc 1}
-    device sg13_hv_nmos cccii_loop_n {w 1.5 l 7 nf 1 topc 0 botc 1}
-    device sg13_hv_pmos cccii_loop_p {w 7.35 l 7 nf 1 topc 0 botc 1}
-    device sg13_hv_nmos cccii_cascode {w 2 l 2 nf 1 topc 0 botc 1}
-
-    load cccii -silent
-    box values 0 0 0 0
-
-    # FLOORPLAN
-    # Columns of a row sit at x0 + k * pitch and every row starts its
-    # diffusion at x = 2.0.
-    set width 446.0
-    set height 49.7
-    set mirror_pitch 5.38
-    set mirror_x0 2.15
-    set mirror_end 443.46
-    set bias_pitch 10.38
-    set bias_x0 2.15
-
-    set bias_n1_y 5.2
-    set bias_n2_y 13.84
-    set mirror_n1_y 19.65
-    set mirror_n2_y 23.65
-    set mirror_p_y 27.65
-    set bias_p1_y 34.0
-    set bias_p2_y 43.7
-    set loop_y 7.9
-
-    set riser_x [dict create ibl 276 mb0_mid 277 mb1_mid 278 mb2_mid 279 gp 280 mb2_casc 281 \
-        m6_mid 283 m8_mid 284 z 285 mb3_mid 286 mb4_mid 287 \
-        mn 347 mp 348 gn 349 pb 350 ib 351]
-    set landings [dict create]
-
-    # RAILS
-    rect metal2 0 0 $width 1.6
-    rect metal2 0 47.7 $width $height
-    foreach x [list 0.2 [expr {$width - 1.2}]] {
-        rect metal2 $x 0 [expr {$x + 1.0}] 22.6
-        rect metal2 $x 28.7 [expr {$x + 1.0}] $height
-    }
-
-    # NMOS BIAS ROWS
-    # Four-finger units rail-mid-drain-mid-rail hold two fingers of each half
-    # of a series pair. Units of MB0, MB1 and MB2 are placed about the row
-    # centres.
-    set units_of {0 {mb0_mid ibl} 1 {mb1_mid gp} 2 {mb2_mid mb2_casc}}
-    foreach {yc units} [list $bias_n1_y {0 1 2 2 1 0} $bias_n2_y {2 1 0 0 1 2}] {
-        put cccii_bias_n [expr {$bias_x0 + 13 * $bias_pitch}] $yc
-        set nets {vss}
-        foreach unit $units {
-            lassign [dict get $units_of $unit] mid drain
-            lappend nets vss $mid $drain $mid
+# Four-finger units rail-mid-drain-mid hold two fingers of each half of a
+# series pair. The order of the pairs reverses from one set of units to the
+# next, which centres every pair on the row when it has an even number of
+# units.
+proc bias_nets {rail pairs count} {
+    set nets [list $rail]
+    for {set k 0} {$k < $count} {incr k} {
+        set order [expr {$k % 2 ? [lreverse $pairs] : $pairs}]
+        foreach pair $order {
+            lassign $pair mid drain
+            lappend nets $rail $mid $drain $mid
         }
-        lappend nets vss vss
-        set tracks [dict create mb0_mid [expr {$yc - 2.4}] mb1_mid [expr {$yc - 1.6}] \
-            mb2_mid [expr {$yc - 0.8}] ibl $yc gp [expr {$yc + 0.8}] mb2_casc [expr {$yc + 1.6}]]
-        strap $bias_x0 $bias_pitch $nets vss [expr {$yc - 4.0}] \
+    }
+    lappend nets $rail $rail
+    return $nets
+}
+
+# One bias row from x = 2.0 with its tie; returns the right end of the row.
+proc bias_row {type yc fingers heights} {
+    variable bias_pitch
+    if {$fingers % 2} {error "bias pairs need an even finger count, not $fingers"}
+    set x0 2.15
+    if {$type eq "n"} {
+        set pairs {{mb0_mid ibl} {mb1_mid gp} {mb2_mid mb2_casc}}
+        set nets [bias_nets vss $pairs [expr {$fingers / 2}]]
+        set nf [expr {[llength $nets] - 1}]
+        device sg13_hv_nmos bias_n_$nf [list w 6 l 6 nf $nf conn_gates 0 viagate 0 topc 1 botc 0]
+        load [dict get $::lay::target cell] -silent
+        put bias_n_$nf [expr {$x0 + $nf * $bias_pitch / 2.0}] $yc
+        bias_strap $x0 $nets vss [expr {$yc - 4.0}] \
             [list [expr {$yc - 3.025}] [expr {$yc + 2.835}]] \
-            [list [expr {$yc - 3.065}] [expr {$yc + 2.875}]] $tracks
-        gates $bias_x0 $bias_pitch 26 [list [expr {$yc + 3.045}] [expr {$yc + 3.205}]] \
-            [expr {$yc + 2.8}] 1 {2 12 23} $yc
-        dict for {net y} $tracks {
-            track $y 2.0 282.0
-            dict lappend landings $net $y
-        }
-        ptie 2.0 [expr {$yc - 4.265}] [expr {$yc == $bias_n1_y ? $width - 2.0 : 272.5}] [expr {$yc - 3.965}]
+            [list [expr {$yc - 3.065}] [expr {$yc + 2.875}]] $heights
+        bias_gates $x0 $nf [list [expr {$yc + 3.045}] [expr {$yc + 3.205}]] [expr {$yc + 2.8}] 1 \
+            ibl [dict get $heights ibl]
+    } else {
+        set pairs {{mb3_mid pb} {mb4_mid gn}}
+        set nets [bias_nets vdd $pairs [expr {$fingers / 2}]]
+        set nf [expr {[llength $nets] - 1}]
+        device sg13_hv_pmos bias_p_$nf [list w 6 l 6 nf $nf conn_gates 0 viagate 0 topc 0 botc 1]
+        load [dict get $::lay::target cell] -silent
+        put bias_p_$nf [expr {$x0 + $nf * $bias_pitch / 2.0}] $yc
+        bias_strap $x0 $nets vdd [expr {$yc + 4.0}] \
+            [list [expr {$yc - 2.835}] [expr {$yc + 3.025}]] \
+            [list [expr {$yc - 2.875}] [expr {$yc + 3.065}]] $heights
+        bias_gates $x0 $nf [list [expr {$yc - 3.205}] [expr {$yc - 3.045}]] [expr {$yc - 2.8}] -1 \
+            pb [dict get $heights pb]
     }
-    spine_tie [expr {$bias_n1_y - 4.265}] [expr {$bias_n1_y - 3.965}] [expr {$width - 0.2}] $width
-    spine_tie [expr {$bias_n2_y - 4.265}] [expr {$bias_n2_y - 3.965}] 274.0 $width
-    for {set x 10} {$x < $width - 5} {set x [expr {$x + 20}]} {
-        rect via1 [expr {$x - 0.3}] [expr {$bias_n1_y - 4.265}] [expr {$x + 0.3}] [expr {$bias_n1_y - 3.965}]
-    }
-
-    # NMOS Z MIRROR ROWS
-    # The same units for M6 (A) and M8 (B) with 0.3 um fingers, ABBA along a
-    # row and BAAB in the second row. The mn and z tracks run on opposite
-    # sides of the row, each beside its own mid node, to keep the output off
-    # the gate line.
-    set units_of {A {m6_mid mn} B {m8_mid z}}
-    foreach {yc pattern} [list $mirror_n1_y {A B B A} $mirror_n2_y {B A A B}] {
-        put cccii_mirror_n [expr {$mirror_x0 + 41 * $mirror_pitch}] $yc
-        set nets {vss}
-        for {set unit 0} {$unit < 20} {incr unit} {
-            lassign [dict get $units_of [lindex $pattern [expr {$unit % 4}]]] mid drain
-            lappend nets vss $mid $drain $mid
-        }
-        lappend nets vss vss
-        set tracks [dict create m8_mid [expr {$yc - 1.6}] z [expr {$yc - 0.9}] \
-            mn [expr {$yc + 0.9}] m6_mid [expr {$yc + 1.6}]]
-        strap $mirror_x0 $mirror_pitch $nets vss [expr {$yc - 1.2}] \
-            [list [expr {$yc - 0.22}] [expr {$yc - 0.01}]] \
-            [list [expr {$yc - 0.26}] [expr {$yc + 0.03}]] $tracks \
-            [list [expr {$yc - 0.4}] [expr {$yc - 0.01}]] \
-            [list [expr {$yc - 0.5}] [expr {$yc + 0.03}]]
-        gates $mirror_x0 $mirror_pitch 82 [list [expr {$yc + 0.215}] [expr {$yc + 0.375}]] \
-            [expr {$yc - 0.1}] 1 {3 21 41 61 79} [dict get $tracks mn]
-        dict for {net y} $tracks {
-            if {($net eq "mn" && $yc == $mirror_n1_y) || ($net eq "z" && $yc == $mirror_n2_y)} {
-                track $y 0 $width
-            } else {
-                track $y 2.0 $mirror_end
-            }
-            dict lappend landings $net $y
-        }
-        ptie 2.0 [expr {$yc - 1.435}] [expr {$width - 2.0}] [expr {$yc - 1.135}]
-        spine_tie [expr {$yc - 1.435}] [expr {$yc - 1.135}] [expr {$width - 0.2}] $width
-    }
-
-    # PMOS Z MIRROR ROW
-    # Each drain column serves two fingers of M5 or M7, ABBA along the row.
-    set yc $mirror_p_y
-    put cccii_mirror_p [expr {$mirror_x0 + 41 * $mirror_pitch}] $yc
-    set nets {vdd vdd}
-    for {set drain 0} {$drain < 40} {incr drain} {
-        lappend nets [lindex {mp z z mp} [expr {$drain % 4}]] vdd
-    }
-    lappend nets vdd
-    set tracks [dict create mp [expr {$yc - 0.9}] z [expr {$yc + 1.3}]]
-    strap $mirror_x0 $mirror_pitch $nets vdd [expr {$yc + 1.2}] \
-        [list [expr {$yc + 0.01}] [expr {$yc + 0.22}]] \
-        [list [expr {$yc - 0.03}] [expr {$yc + 0.26}]] $tracks \
-        [list [expr {$yc + 0.01}] [expr {$yc + 0.4}]] \
-        [list [expr {$yc - 0.03}] [expr {$yc + 0.5}]]
-    gates $mirror_x0 $mirror_pitch 82 [list [expr {$yc - 0.375}] [expr {$yc - 0.215}]] \
-        [expr {$yc + 0.1}] -1 {3 21 41 61 79} [dict get $tracks mp]
-    track [dict get $tracks mp] 0 $width
-    track [dict get $tracks z] 2.0 $mirror_end
-    dict lappend landings mp [dict get $tracks mp]
-    dict lappend landings z [dict get $tracks z]
-    ntie 2.0 [expr {$yc + 1.135}] [expr {$width - 2.0}] [expr {$yc + 1.435}]
-    spine_tie [expr {$yc + 1.135}] [expr {$yc + 1.435}] [expr {$width - 0.2}] $width
-
-    # PMOS BIAS ROWS
-    # Units of MB3 and MB4 placed about the row centres, as in the NMOS rows.
-    set units_of {3 {mb3_mid pb} 4 {mb4_mid gn}}
-    foreach {yc units} [list $bias_p1_y {3 4 4 3 3 4 4 3} $bias_p2_y {4 3 3 4 4 3 3 4}] {
-        put cccii_bias_p [expr {$bias_x0 + 17 * $bias_pitch}] $yc
-        set nets {vdd}
-        foreach unit $units {
-            lassign [dict get $units_of $unit] mid drain
-            lappend nets vdd $mid $drain $mid
-        }
-        lappend nets vdd vdd
-        set tracks [dict create mb3_mid [expr {$yc - 1.2}] mb4_mid [expr {$yc - 0.4}] \
-            pb [expr {$yc + 0.4}] gn [expr {$yc + 1.2}]]
-        strap $bias_x0 $bias_pitch $nets vdd [expr {$yc + 4.5}] \
-            [list [expr {$yc - 3.335}] [expr {$yc + 3.525}]] \
-            [list [expr {$yc - 3.375}] [expr {$yc + 3.565}]] $tracks
-        gates $bias_x0 $bias_pitch 34 [list [expr {$yc - 3.705}] [expr {$yc - 3.545}]] \
-            [expr {$yc - 3.3}] -1 {2 16 31} [dict get $tracks pb]
-        dict for {net y} $tracks {
-            track $y 2.0 355.22
-            dict lappend landings $net $y
-        }
-        ntie 2.0 [expr {$yc + 4.465}] [expr {$width - 2.0}] [expr {$yc + 4.765}]
-        spine_tie [expr {$yc + 4.465}] [expr {$yc + 4.765}] [expr {$width - 0.2}] $width
-    }
-    for {set x 10} {$x < $width - 5} {set x [expr {$x + 20}]} {
-        rect via1 [expr {$x - 0.3}] [expr {$bias_p2_y + 4.465}] [expr {$x + 0.3}] [expr {$bias_p2_y + 4.765}]
-    }
-    rect nwell 1.2 [expr {$mirror_p_y - 1.035}] [expr {$width - 1.2}] [expr {$bias_p2_y + 5.535}]
-
-    # TRANSLINEAR LOOP
-    # Devices in one row, gates tapped below, drains and sources above.
-    set m1_x 300.5
-    set m3_x 308.5
-    set mb0c_x 314.0
-    set mb2c_x 317.0
-    set m2_x 325.0
-    set m4_x 337.5
-    put cccii_loop_n $m1_x $loop_y
-    put cccii_loop_n $m3_x $loop_y
-    put cccii_cascode $mb0c_x $loop_y
-    put cccii_cascode $mb2c_x $loop_y
-    put cccii_loop_p $m2_x $loop_y
-    put cccii_loop_p $m4_x $loop_y
-
-    # M2 and M4 sit in wells of their own, each tapped beside its source.
-    # The kit's guard ring is not used: without a top gate contact it clips
-    # the pSD over the gate (pSD.i1).
-    foreach x [list $m2_x $m4_x] {
-        ntie [expr {$x + 4.84}] [expr {$loop_y - 3.0}] [expr {$x + 5.14}] [expr {$loop_y + 3.0}]
-        rect metal1 [expr {$x + 3.54}] [expr {$loop_y - 2.0}] [expr {$x + 4.9}] [expr {$loop_y + 2.0}]
-        rect nwell [expr {$x - 4.5}] [expr {$loop_y - 4.3}] [expr {$x + 5.9}] [expr {$loop_y + 4.5}]
-    }
-
-    set loop_top [dict create ib 11.5 gn 12.1 y 12.7 mp 13.3 x 13.9 pb 14.5 mn 15.1 \
-        gp 16.1 mb2_casc 16.7 ibl 17.3]
-    set loop_bottom [dict create gp 2.1 ib 2.8 gn 3.5]
-
-    # drains (left) and sources (right)
-    set columns [list \
-        [expr {$m1_x - 3.69}] gn [expr {$m1_x + 3.69}] y \
-        [expr {$m3_x - 3.69}] mp [expr {$m3_x + 3.69}] x \
-        [expr {$mb0c_x - 1.19}] ib [expr {$mb0c_x + 1.19}] ibl \
-        [expr {$mb2c_x - 1.19}] pb [expr {$mb2c_x + 1.19}] mb2_casc \
-        [expr {$m2_x - 3.69}] gp [expr {$m2_x + 3.69}] y \
-        [expr {$m4_x - 3.69}] mn [expr {$m4_x + 3.69}] x]
-    foreach {x net} $columns {
-        set y [dict get $loop_top $net]
-        rect metal2 [expr {$x - 0.15}] $loop_y [expr {$x + 0.15}] [expr {$y + 0.15}]
-        via via2 $x $y
-    }
-
-    # gates: centre, depth of the bar below the device centre, net
-    set bars [list $m1_x 1.02 gn $m3_x 1.02 gn $mb0c_x 1.27 ib $mb2c_x 1.27 ib \
-        $m2_x 3.945 gp $m4_x 3.945 gp]
-    foreach {x depth net} $bars {
-        set y [dict get $loop_bottom $net]
-        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$loop_y - $depth + 0.1}]
-        via via2 $x $y
-    }
-
-    track 11.5 [expr {$mb0c_x - 1.34}] $width
-    track 12.1 [expr {$m1_x - 3.84}] 349.15
-    track 12.7 [expr {$m1_x + 3.54}] $width
-    track 13.3 [expr {$m3_x - 3.84}] 348.15
-    track 13.9 [expr {$m3_x + 3.54}] $width
-    track 14.5 [expr {$mb2c_x - 1.34}] 350.15
-    track 15.1 [expr {$m4_x - 3.84}] 347.15
-    track 16.1 279.85 [expr {$m2_x - 3.54}]
-    track 16.7 280.85 [expr {$mb2c_x + 1.34}]
-    track 17.3 275.85 [expr {$mb0c_x + 1.34}]
-    track 2.1 279.85 [expr {$m4_x + 0.15}]
-    track 2.8 [expr {$mb0c_x - 0.15}] 351.15
-    track 3.5 [expr {$m1_x - 0.15}] 349.15
-    foreach {net y} {ib 2.8 ib 11.5 gn 3.5 gn 12.1 mp 13.3 pb 14.5 mn 15.1 gp 2.1 gp 16.1 mb2_casc 16.7 ibl 17.3} {
-        dict lappend landings $net $y
-    }
-
-    # RISERS
-    dict for {net ys} $landings {
-        riser [dict get $riser_x $net] $ys
-    }
-
-    # PORTS
-    pin vdd metal2 2.0 48.4 4.0 49.0
-    pin vss metal2 2.0 0.5 4.0 1.1
-    pin ib metal3 [expr {$width - 0.9}] 11.4 [expr {$width - 0.1}] 11.6
-    pin y metal3 [expr {$width - 0.9}] 12.6 [expr {$width - 0.1}] 12.8
-    pin x metal3 [expr {$width - 0.9}] 13.8 [expr {$width - 0.1}] 14.0
-    pin z metal3 0.1 [expr {$mirror_n2_y - 1.0}] 0.9 [expr {$mirror_n2_y - 0.8}]
-    pin mp metal3 0.1 [expr {$mirror_p_y - 1.0}] 0.9 [expr {$mirror_p_y - 0.8}]
-    pin mn metal3 0.1 [expr {$mirror_n1_y + 0.8}] 0.9 [expr {$mirror_n1_y + 1.0}]
-
-    save cccii
+    return [expr {$x0 + $nf * $bias_pitch + 0.15}]
 }
 
-}
-
-namespace eval gain {
-
-variable fixed 34   ;# fingers of MPF, and of MNFA and MNFB each
-variable pitch 5.38
-variable x0 2.15
-variable width 0
-variable spans [dict create]
-variable edge_pins [dict create]   ;# heights of the out and code tracks at x = 0
-
-# PROCEDURES
-
-# Sizes of the 0.3 um finger rows, taken from the conveyor's Z mirror rows:
-# NMOS gate pads lie above the channel and PMOS pads below.
+# FINGER ROWS
+# Sizes of the 0.3 um finger rows: NMOS gate pads lie above the channel and
+# PMOS pads below.
 proc sizes {type yc} {
     if {$type eq "n"} {
         return [dict create rail vss tie [expr {$yc - 1.2}] \
@@ -417,73 +274,88 @@ proc sizes {type yc} {
         pad [list [expr {$yc - 0.375}] [expr {$yc - 0.215}]] reach [expr {$yc + 0.1}] side -1]
 }
 
-# A track height can hold several nets side by side; mark stretches the
-# span of one net at one height over x.
-proc mark {net y x} {
-    variable spans
-    set key [list $y $net]
-    if {[dict exists $spans $key]} {
-        lassign [dict get $spans $key] low high
-        dict set spans $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set spans $key [list $x $x]
-    }
-}
-
-# Four-finger units rail-mid-drain-mid of a series pair
-proc units {mid drain count} {
-    set nets {}
-    for {set unit 0} {$unit < $count} {incr unit} {lappend nets $mid $drain $mid vss}
-    return $nets
-}
-
-proc finger_device {name type nf} {
-    set mos [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
-    set top [expr {$type eq "n" ? 1 : 0}]
-    cccii::device $mos $name [list w 0.3 l 5 nf $nf conn_gates 0 viagate 0 \
-        gate_to_polycont 0.26 topc $top botc [expr {1 - $top}]]
-}
-
-# Places one finger device of a row with its first column at column index
-# start, straps its columns and joins its gates. End fingers between two rail
-# columns are dummies gated by the rail.
-proc place_row {name type yc start nets tracks gate} {
-    variable pitch
-    variable x0
-    set s [sizes $type $yc]
-    set rail [dict get $s rail]
-    set nf [expr {[llength $nets] - 1}]
-    set left [expr {$x0 + $start * $pitch}]
-    cccii::put $name [expr {$left + $nf * $pitch / 2.0}] $yc
-    cccii::strap $left $pitch $nets $rail [dict get $s tie] [dict get $s kit1] [dict get $s kit2] \
-        $tracks [dict get $s patch1] [dict get $s patch2]
+# Track heights of a finger row: the gate track nearest the pads, the
+# others stepping away from them.
+proc row_heights {type yc nets} {
+    variable step
+    set heights [dict create]
     set k 0
     foreach net $nets {
-        if {[dict exists $tracks $net]} {
-            mark $net [dict get $tracks $net] [expr {$left + $k * $pitch}]
+        set y [expr {$type eq "n" ? $yc + 0.9 - $step * $k : $yc - 0.9 + $step * $k}]
+        dict set heights $net $y
+        incr k
+    }
+    return $heights
+}
+
+# One row of 0.3u/5u fingers in a single device, its first column at x =
+# left. Rail columns reach the tie on Metal1, a column named - is an inner
+# node of a series stack that keeps its patches only, a column on the gate
+# net (a diode's drain) joins the gate strap on Metal1, and every other
+# column rises on Metal2 to its track. Fingers of 0.3 um get Metal1 and
+# Metal2 patches for the minimum area rules (M1.d, M2.d). End fingers
+# between two rail columns are dummies gated by the rail.
+proc finger_row {name type yc left nets roles gate heights} {
+    variable pitch
+    set s [sizes $type $yc]
+    set rail [dict get $s rail]
+    lassign [dict get $s kit1] k1 k2
+    lassign [dict get $s patch1] q1 q2
+    lassign [dict get $s patch2] r1 r2
+    lassign [dict get $s pad] p1 p2
+    set tie [dict get $s tie]
+    set nf [expr {[llength $nets] - 1}]
+    if {[llength $roles] != $nf} {error "$name: $nf fingers, [llength $roles] roles"}
+    set mos [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+    set top [expr {$type eq "n" ? 1 : 0}]
+    device $mos $name [list w 0.3 l 5 nf $nf conn_gates 0 viagate 0 \
+        gate_to_polycont 0.26 topc $top botc [expr {1 - $top}]]
+    load [dict get $::lay::target cell] -silent
+    put $name [expr {$left + $nf * $pitch / 2.0}] $yc
+
+    # columns
+    set k 0
+    foreach net $nets {
+        set x [expr {$left + $k * $pitch}]
+        set xa [expr {$x - 0.15}]
+        set xb [expr {$x + 0.15}]
+        if {$net eq $rail} {
+            rect metal1 $xa [expr {min($tie, $k1)}] $xb [expr {max($tie, $k2)}]
+            rect metal2 $xa $r1 $xb $r2
+        } elseif {$net eq "-"} {
+            rect metal1 $xa $q1 $xb $q2
+            rect metal2 $xa $r1 $xb $r2
+        } elseif {$net eq $gate} {
+            rect metal1 $xa [expr {min($k1, $p1)}] $xb [expr {max($k2, $p2)}]
+            rect metal2 $xa $r1 $xb $r2
+        } else {
+            set y [dict get $heights $net]
+            rect metal2 $xa [expr {min($y - 0.15, $r1)}] $xb [expr {max($y + 0.15, $r2)}]
+            via via2 $x $y
+            rect metal1 $xa $q1 $xb $q2
+            mark $net $y $x
         }
         incr k
     }
 
     # gates
-    lassign [dict get $s pad] p1 p2
     set reach [dict get $s reach]
     set first 0
     set last [expr {$nf - 1}]
     if {[lindex $nets 0] eq $rail && [lindex $nets 1] eq $rail} {
-        cccii::rect metal1 [expr {$left - 0.15}] [expr {min($p1, $reach)}] [expr {$left + 0.15}] [expr {max($p2, $reach)}]
-        cccii::rect metal1 [expr {$left - 0.15}] $p1 [expr {$left + 0.4}] $p2
+        rect metal1 [expr {$left - 0.15}] [expr {min($p1, $reach)}] [expr {$left + 0.15}] [expr {max($p2, $reach)}]
+        rect metal1 [expr {$left - 0.15}] $p1 [expr {$left + 0.4}] $p2
         set first 1
     }
     if {[lindex $nets end] eq $rail && [lindex $nets end-1] eq $rail} {
         set x [expr {$left + $nf * $pitch}]
-        cccii::rect metal1 [expr {$x - 0.15}] [expr {min($p1, $reach)}] [expr {$x + 0.15}] [expr {max($p2, $reach)}]
-        cccii::rect metal1 [expr {$x - 0.4}] $p1 [expr {$x + 0.15}] $p2
+        rect metal1 [expr {$x - 0.15}] [expr {min($p1, $reach)}] [expr {$x + 0.15}] [expr {max($p2, $reach)}]
+        rect metal1 [expr {$x - 0.4}] $p1 [expr {$x + 0.15}] $p2
         set last [expr {$nf - 2}]
     }
-    cccii::rect metal1 [expr {$left + $first * $pitch + 0.21}] $p1 [expr {$left + ($last + 1) * $pitch - 0.21}] $p2
-    lassign $gate net track
-    for {set finger [expr {min($first + 2, $last)}]} {$finger <= $last} {incr finger 10} {
+    rect metal1 [expr {$left + $first * $pitch + 0.21}] $p1 [expr {$left + ($last + 1) * $pitch - 0.21}] $p2
+    set track [dict get $heights $gate]
+    for {set finger [expr {min($first + 2, $last)}]} {$finger <= $last} {incr finger 8} {
         set x [expr {$left + ($finger + 0.5) * $pitch}]
         if {[dict get $s side] > 0} {
             set v1 $p1
@@ -492,293 +364,536 @@ proc place_row {name type yc start nets tracks gate} {
             set v1 [expr {$p2 - 0.3}]
             set v2 $p2
         }
-        cccii::rect via1 [expr {$x - 0.15}] $v1 [expr {$x + 0.15}] $v2
-        cccii::rect metal2 [expr {$x - 0.15}] [expr {min($v1, $track - 0.15)}] [expr {$x + 0.15}] [expr {max($v2, $track + 0.15)}]
-        cccii::via via2 $x $track
-        mark $net $track $x
+        rect via1 [expr {$x - 0.15}] $v1 [expr {$x + 0.15}] $v2
+        rect metal2 [expr {$x - 0.15}] [expr {min($v1, $track - 0.15)}] [expr {$x + 0.15}] [expr {max($v2, $track + 0.15)}]
+        via via2 $x $track
+        mark $gate $track $x
+    }
+
+    # markers
+    set k 0
+    foreach role $roles {
+        if {$role ne ""} {marker $role [expr {$left + ($k + 0.5) * $pitch}] $yc}
+        incr k
+    }
+
+    # A row that ends on a drain gets a dummy device of its own beyond it.
+    if {[lindex $nets 0] ne $rail} {end_dummy $type $yc [expr {$left - $::lay::dummy_offset}] left}
+    if {[lindex $nets end] ne $rail} {end_dummy $type $yc [expr {$left + $nf * $pitch + $::lay::dummy_offset}] right}
+}
+
+# One dummy finger gated by the rail, its outer column at x. Both columns
+# sit on the rail, so LVS drops it as a shorted device.
+proc end_dummy {type yc x side} {
+    variable pitch
+    set s [sizes $type $yc]
+    set rail [dict get $s rail]
+    lassign [dict get $s kit1] k1 k2
+    lassign [dict get $s patch2] r1 r2
+    lassign [dict get $s pad] p1 p2
+    set tie [dict get $s tie]
+    set reach [dict get $s reach]
+    set mos [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+    set top [expr {$type eq "n" ? 1 : 0}]
+    set name dummy_$type
+    device $mos $name [list w 0.3 l 5 nf 1 conn_gates 0 viagate 0 \
+        gate_to_polycont 0.26 topc $top botc [expr {1 - $top}]]
+    load [dict get $::lay::target cell] -silent
+    set dir [expr {$side eq "left" ? 1 : -1}]
+    put $name [expr {$x + $dir * $pitch / 2.0}] $yc
+    foreach column [list $x [expr {$x + $dir * $pitch}]] {
+        rect metal1 [expr {$column - 0.15}] [expr {min($tie, $k1)}] [expr {$column + 0.15}] [expr {max($tie, $k2)}]
+        rect metal2 [expr {$column - 0.15}] $r1 [expr {$column + 0.15}] $r2
+    }
+    rect metal1 [expr {$x - 0.15}] [expr {min($p1, $reach)}] [expr {$x + 0.15}] [expr {max($p2, $reach)}]
+    rect metal1 [expr {min($x - 0.15, $x + 0.4 * $dir)}] $p1 [expr {max($x + 0.15, $x + 0.4 * $dir)}] $p2
+}
+
+# Tie under an NMOS finger row, or over a PMOS one, joined to the spines
+proc row_tie {type yc x1 x2 width} {
+    if {$type eq "n"} {
+        ptie $x1 [expr {$yc - 1.435}] $x2 [expr {$yc - 1.135}]
+        spine_tie [expr {$yc - 1.435}] [expr {$yc - 1.135}] $x1 $x2 $width
+    } else {
+        ntie $x1 [expr {$yc + 1.135}] $x2 [expr {$yc + 1.435}]
+        spine_tie [expr {$yc + 1.135}] [expr {$yc + 1.435}] $x1 $x2 $width
     }
 }
 
+# ROW CONTENTS
+# A row is a list of columns and a list of finger roles, built from left to
+# right. An NMOS unit mid-drain-mid-vss holds two fingers of each half of a
+# series pair, a PMOS column drain-vdd two fingers of one device.
+proc row_start {rail} {
+    return [list [list $rail $rail] [list ""]]
+}
+
+proc add_units {row sequence kinds} {
+    lassign $row nets roles
+    foreach kind $sequence {
+        lassign [dict get $kinds $kind] role mid drain
+        if {$mid eq ""} {
+            lappend nets $drain vdd
+            lappend roles $role $role
+        } else {
+            lappend nets $mid $drain $mid vss
+            lappend roles $role $role $role $role
+        }
+    }
+    return [list $nets $roles]
+}
+
+# A row end that is no dummy: the columns follow the rail column of the
+# last unit, or precede the first one, and take one finger each.
+proc row_end {row side columns role} {
+    lassign $row nets roles
+    set fingers [lrepeat [llength $columns] $role]
+    if {$side eq "left"} {
+        set nets [concat $columns [lrange $nets 1 end]]
+        set roles [concat $fingers [lrange $roles 1 end]]
+    } else {
+        set nets [concat $nets $columns]
+        set roles [concat $roles $fingers]
+    }
+    return [list $nets $roles]
+}
+
+proc row_close {row rail} {
+    lassign $row nets roles
+    lappend nets $rail
+    lappend roles ""
+    return [list $nets $roles]
+}
+
+# Nets of a row in the order of their tracks, the gate first
+proc row_tracks {gate nets rail} {
+    set list [list $gate]
+    foreach net $nets {
+        if {$net ne $rail && $net ne "-" && $net ni $list} {lappend list $net}
+    }
+    return $list
+}
+
+# SWITCHES
 # Switch and inverter devices of 0.45 um length. Source and drain rise or
 # drop on Metal2 to their tracks, a rail source runs on Metal1 to its tie.
-proc place_switch {name x y source drain gate tracks rail_end} {
-    cccii::put $name $x $y
-    set up [expr {[dict get $tracks $gate] < $y}]
+proc switch {name x y source drain gate heights rail_end} {
+    put $name $x $y
+    set up [expr {[dict get $heights $gate] < $y}]
     foreach net [list $source $drain] side {-1 1} {
         set column [expr {$x + 0.415 * $side}]
         if {$net eq "vss" || $net eq "vdd"} {
-            cccii::rect metal1 [expr {$column - 0.15}] [expr {min($y, $rail_end)}] [expr {$column + 0.15}] [expr {max($y, $rail_end)}]
+            rect metal1 [expr {$column - 0.15}] [expr {min($y, $rail_end)}] [expr {$column + 0.15}] [expr {max($y, $rail_end)}]
             if {!$up} {
                 # The kit's Metal2 over an NMOS contact is under the M2.d area.
-                cccii::rect metal2 [expr {$column - 0.15}] [expr {$y - 0.6}] [expr {$column + 0.15}] $y
+                rect metal2 [expr {$column - 0.15}] [expr {$y - 0.6}] [expr {$column + 0.15}] $y
             }
             continue
         }
-        set track [dict get $tracks $net]
+        set track [dict get $heights $net]
         if {$up} {
-            cccii::rect metal2 [expr {$column - 0.1}] [expr {$y + 0.1}] [expr {$column + 0.1}] $track
+            rect metal2 [expr {$column - 0.1}] [expr {$y + 0.1}] [expr {$column + 0.1}] $track
         } else {
-            cccii::rect metal2 [expr {$column - 0.1}] $track [expr {$column + 0.1}] [expr {$y - 0.1}]
+            rect metal2 [expr {$column - 0.1}] $track [expr {$column + 0.1}] [expr {$y - 0.1}]
         }
-        cccii::via via2 $column $track
+        via via2 $column $track
         mark $net $track $column
     }
-    set track [dict get $tracks $gate]
+    set track [dict get $heights $gate]
     if {$up} {
-        cccii::rect metal2 [expr {$x - 0.115}] $track [expr {$x + 0.115}] [expr {$y - 0.48}]
+        rect metal2 [expr {$x - 0.115}] $track [expr {$x + 0.115}] [expr {$y - 0.48}]
     } else {
-        cccii::rect metal2 [expr {$x - 0.115}] [expr {$y + 0.23}] [expr {$x + 0.115}] $track
+        rect metal2 [expr {$x - 0.115}] [expr {$y + 0.23}] [expr {$x + 0.115}] $track
     }
-    cccii::via via2 $x $track
+    via via2 $x $track
     mark $gate $track $x
 }
 
-proc draw {} {
-    variable fixed
-    variable pitch
-    variable x0
-    variable width
-    variable spans
-    variable edge_pins
+}
 
-    # ROW CONTENTS
-    # MNFA and MNFB fill four-finger units vss-mid-out-mid as M6 in the
-    # conveyor, split over the two rows. Each N segment is built from the
-    # same units with a mid node of its own. The binary segments sit at the
-    # left ends, and MN0 and MP0 of one finger end their rows on their own
-    # drains, so those row ends have no dummy. An odd unit goes to the second
-    # row, whose binary segments are three columns shorter.
-    if {$fixed % 2} {error "fixed count $fixed does not fill whole units"}
-    set fixed_units [expr {$fixed / 2}]
-    set row1_units [expr {$fixed_units / 2}]
-    set row1 [concat {vss vss} [units m3 dn3 4] [units mid out $row1_units] vss]
-    set row2 [concat {dn0 - vss} [units m1 dn1 1] [units m2 dn2 2] \
-        [units mid out [expr {$fixed_units - $row1_units}]] vss]
-    set prow {dp0 vdd dp1 vdd}
-    foreach {net count} [list dp2 2 dp3 4 out [expr {$fixed / 2}]] {
-        for {set k 0} {$k < $count} {incr k} {lappend prow $net vdd}
+# CONVEYOR
+# One conveyor with its Z mirror rows in a cell of its own, vss at the
+# bottom edge and vdd at the top. The bias rows and the translinear loop are
+# drawn by the same code for A and B; the Z rows of A hold the gain copy and
+# those of B the second Z copy.
+namespace eval conveyor {
+
+# Length of a finger row from its first to its last column, end dummies
+# included
+proc extent {type nets} {
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    set length [expr {([llength $nets] - 1) * $::lay::pitch}]
+    foreach net [list [lindex $nets 0] [lindex $nets end]] {
+        if {$net ne $rail} {set length [expr {$length + $::lay::dummy_offset}]}
     }
-    lappend prow vdd
-    set last [expr {max([llength $row1], [llength $row2], [llength $prow]) - 1}]
-    set width [expr {$x0 + $last * $pitch + 2.54}]
+    return $length
+}
 
-    # DEVICES
-    finger_device gain_row1 n [expr {[llength $row1] - 1}]
-    finger_device gain_row2 n [expr {[llength $row2] - 1}]
-    finger_device gain_prow p [expr {[llength $prow] - 1}]
-    cccii::device sg13_hv_nmos gain_switch_n {w 0.5 l 0.45 nf 1 topc 1 botc 0}
-    cccii::device sg13_hv_pmos gain_switch_p {w 1 l 0.45 nf 1 topc 0 botc 1}
-
-    load gain_mirror -silent
+proc draw {name rows gain} {
+    global bias_n_fingers bias_p_fingers
+    set step $::lay::step
+    set ::lay::target [dict create cell $name]
+    set ::lay::spans [dict create]
+    load $name -silent
     box values 0 0 0 0
-    set spans [dict create]
-    set height 49.7
 
     # FLOORPLAN
-    # The finger rows share the heights of the conveyor's Z mirror rows, so
-    # the mn and mp tracks run straight on into conveyor A.
-    set row1_y 19.65
-    set row2_y 23.65
-    set prow_y 27.65
-    set switch_n_y 7.9
-    set switch_p_y 37.5
-    set switch_x0 4.0
-    set riser_x [dict create out 28 dn0 29 dn1 30 dn2 31 dn3 32 dp0 33 dp1 34 dp2 35 dp3 36 \
-        g0 37 g1 38 g2 39 g3 40 gb0 41 gb1 42 gb2 43 gb3 44 \
-        mid [expr {$width - 6.0}] mn [expr {$width - 5.0}]]
+    # Heights in the bias band: bias nets in the row's own columns, loop nets
+    # beside it. The gate tracks of the loop lie below the gate contacts.
+    set bias_y 4.72
+    set heights [dict create]
+    set k 0
+    foreach net {gp ib gn mb0_mid mb1_mid mb2_mid ibl mb2_casc pb y x mp mn} {
+        dict set heights $net [expr {$bias_y + $step * ($k - 6)}]
+        incr k
+    }
+    set band_top [expr {$bias_y + 6 * $step}]
 
-    # RAILS
-    cccii::rect metal2 0 0 $width 1.6
-    cccii::rect metal2 0 47.7 $width $height
-    foreach x [list 0.2 [expr {$width - 1.2}]] {
-        cccii::rect metal2 $x 0 [expr {$x + 1.0}] 22.6
-        cccii::rect metal2 $x 28.7 [expr {$x + 1.0}] $height
+    # NMOS BIAS ROW
+    set bias_end [lay::bias_row n $bias_y $bias_n_fingers $heights]
+
+    # TRANSLINEAR LOOP
+    # M1, M3 and the two cascodes, then M2 and M4 in wells of their own, each
+    # tapped beside its source. The kit's guard ring is not used: without a
+    # top gate contact it clips the pSD over the gate (pSD.i1).
+    set loop_y $bias_y
+    set m1_x [expr {$bias_end + 2.5 + 5.34}]
+    set m3_x [expr {$m1_x + 11.0}]
+    set mb0c_x [expr {$m3_x + 7.0}]
+    set mb2c_x [expr {$mb0c_x + 3.0}]
+    set m2_x [expr {$mb2c_x + 9.5}]
+    set m4_x [expr {$m2_x + 15.5}]
+    set loop_end [expr {$m4_x + 7.4}]
+    lay::device sg13_hv_nmos loop_n {w 1.2 l 10 nf 1 topc 0 botc 1}
+    lay::device sg13_hv_pmos loop_p {w 5.6 l 10 nf 1 topc 0 botc 1}
+    lay::device sg13_hv_nmos cascode {w 2 l 2 nf 1 topc 0 botc 1}
+    load $name -silent
+    lay::put loop_n $m1_x $loop_y
+    lay::put loop_n $m3_x $loop_y
+    lay::put cascode $mb0c_x $loop_y
+    lay::put cascode $mb2c_x $loop_y
+    lay::put loop_p $m2_x $loop_y
+    lay::put loop_p $m4_x $loop_y
+    foreach x [list $m2_x $m4_x] {
+        lay::ntie [expr {$x + 6.34}] [expr {$loop_y - 2.5}] [expr {$x + 6.64}] [expr {$loop_y + 2.5}]
+        lay::rect metal1 [expr {$x + 5.04}] [expr {$loop_y - 1.5}] [expr {$x + 6.4}] [expr {$loop_y + 1.5}]
+        lay::rect nwell [expr {$x - 6.0}] [expr {$loop_y - 3.3}] [expr {$x + 7.4}] [expr {$loop_y + 3.7}]
+    }
+
+    # drains (left) and sources (right); the drain of a diode joins its gate
+    # contact on Metal2
+    set columns [list \
+        [expr {$m1_x - 5.19}] gn [expr {$m1_x + 5.19}] y \
+        [expr {$m3_x - 5.19}] mp [expr {$m3_x + 5.19}] x \
+        [expr {$mb0c_x - 1.19}] ib [expr {$mb0c_x + 1.19}] ibl \
+        [expr {$mb2c_x - 1.19}] pb [expr {$mb2c_x + 1.19}] mb2_casc \
+        [expr {$m2_x - 5.19}] gp [expr {$m2_x + 5.19}] y \
+        [expr {$m4_x - 5.19}] mn [expr {$m4_x + 5.19}] x]
+    set diodes [dict create [expr {$m1_x - 5.19}] [list $m1_x 0.87] [expr {$mb0c_x - 1.19}] [list $mb0c_x 1.27] \
+        [expr {$m2_x - 5.19}] [list $m2_x 3.07]]
+    foreach {x net} $columns {
+        if {[dict exists $diodes $x]} {
+            lassign [dict get $diodes $x] centre depth
+            set bar [expr {$loop_y - $depth}]
+            lay::rect metal2 [expr {$x - 0.1}] [expr {$bar - 0.14}] [expr {$x + 0.1}] $loop_y
+            lay::rect metal2 [expr {$x - 0.1}] [expr {$bar - 0.14}] $centre [expr {$bar + 0.29}]
+            continue
+        }
+        set y [dict get $heights $net]
+        lay::rect metal2 [expr {$x - 0.15}] [expr {min($loop_y, $y) - 0.15}] [expr {$x + 0.15}] [expr {max($loop_y, $y) + 0.15}]
+        lay::via via2 $x $y
+        lay::mark $net $y $x
+    }
+
+    # gates: centre, depth of the contact below the device centre, net
+    set bars [list $m1_x 0.87 gn $m3_x 0.87 gn $mb0c_x 1.27 ib $mb2c_x 1.27 ib \
+        $m2_x 3.07 gp $m4_x 3.07 gp]
+    foreach {x depth net} $bars {
+        set y [dict get $heights $net]
+        lay::rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$loop_y - $depth + 0.1}]
+        lay::via via2 $x $y
+        lay::mark $net $y $x
     }
 
     # FINGER ROWS
-    # The segments' mid nodes share the height of the mid track, each over
-    # its own segment.
-    set yc $row1_y
-    place_row gain_row1 n $yc [expr {$last - [llength $row1] + 1}] $row1 \
-        [dict create mid [expr {$yc - 1.6}] m3 [expr {$yc - 1.6}] out [expr {$yc - 0.9}] \
-            dn3 [expr {$yc + 1.6}]] \
-        [list mn [expr {$yc + 0.9}]]
-    set yc $row2_y
-    place_row gain_row2 n $yc [expr {$last - [llength $row2] + 1}] $row2 \
-        [dict create mid [expr {$yc - 1.6}] m1 [expr {$yc - 1.6}] m2 [expr {$yc - 1.6}] \
-            out [expr {$yc - 0.9}] dn1 [expr {$yc - 0.3}] dn0 [expr {$yc + 0.3}] dn2 [expr {$yc + 1.6}]] \
-        [list mn [expr {$yc + 0.9}]]
-    foreach yc [list $row1_y $row2_y] {
-        cccii::ptie 2.0 [expr {$yc - 1.435}] [expr {$width - 2.0}] [expr {$yc - 1.135}]
-        cccii::spine_tie [expr {$yc - 1.435}] [expr {$yc - 1.135}] [expr {$width - 0.2}] $width
+    # NMOS rows upwards from the bias band, then the PMOS rows in one well.
+    # Each track of a row takes one step of height.
+    set width 0
+    foreach row $rows {
+        lassign $row type nets
+        set width [expr {max($width, [extent $type $nets])}]
     }
-    mark mn [expr {$row1_y + 0.9}] [expr {$width - 0.15}]
-
-    set yc $prow_y
-    place_row gain_prow p $yc [expr {$last - [llength $prow] + 1}] $prow \
-        [dict create out [expr {$yc + 1.3}] dp3 [expr {$yc + 1.9}] dp2 [expr {$yc + 2.5}] \
-            dp1 [expr {$yc + 3.1}] dp0 [expr {$yc + 3.7}]] \
-        [list mp [expr {$yc - 0.9}]]
-    cccii::ntie 2.0 [expr {$yc + 1.135}] [expr {$width - 2.0}] [expr {$yc + 1.435}]
-    cccii::spine_tie [expr {$yc + 1.135}] [expr {$yc + 1.435}] [expr {$width - 0.2}] $width
-    mark mp [expr {$yc - 0.9}] [expr {$width - 0.15}]
-
-    # DRAIN SWITCHES AND CODE INVERTERS
-    # Bit i holds SN and MIN below the rows and SP and MIP above them, in the
-    # same columns.
-    set below [dict create out 7.1 dn0 6.5 dn1 5.9 dn2 5.3 dn3 4.7 gb0 4.1 gb1 3.5 gb2 2.9 gb3 2.3 \
-        g0 9.0 g1 9.6 g2 10.2 g3 10.8]
-    set above [dict create gb0 36.3 gb1 35.7 gb2 35.1 gb3 34.5 g0 33.9 g1 33.3 g2 32.7 g3 32.1 \
-        out 38.7 dp0 39.3 dp1 39.9 dp2 40.5 dp3 41.1]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set x [expr {$switch_x0 + 6.0 * $bit}]
-        place_switch gain_switch_n $x $switch_n_y dn$bit out g$bit $below 1.1
-        place_switch gain_switch_n [expr {$x + 3.0}] $switch_n_y vss gb$bit g$bit $below 1.1
-        place_switch gain_switch_p $x $switch_p_y dp$bit out gb$bit $above 48.3
-
-        # MIP drains land on a second gb track above the devices.
-        set tracks [dict create g$bit [dict get $above g$bit] gb$bit [expr {41.7 + 0.6 * $bit}]]
-        place_switch gain_switch_p [expr {$x + 3.0}] $switch_p_y vdd gb$bit g$bit $tracks 48.3
-    }
-    foreach net {out g0 g1 g2 g3} {
-        mark $net [dict get $below $net] 0.15
-        dict set edge_pins $net [dict get $below $net]
-    }
-
-    # TIES
-    cccii::ptie 2.0 0.935 [expr {$width - 2.0}] 1.235
-    cccii::spine_tie 0.935 1.235 [expr {$width - 0.2}] $width
-    cccii::ntie 2.0 48.165 [expr {$width - 2.0}] 48.465
-    cccii::spine_tie 48.165 48.465 [expr {$width - 0.2}] $width
-    for {set x 10} {$x < $width - 5} {set x [expr {$x + 20}]} {
-        cccii::rect via1 [expr {$x - 0.3}] 0.935 [expr {$x + 0.3}] 1.235
-        cccii::rect via1 [expr {$x - 0.3}] 48.165 [expr {$x + 0.3}] 48.465
-    }
-    cccii::rect nwell 1.2 [expr {$prow_y - 1.035}] [expr {$width - 1.2}] 49.235
-
-    # TRACKS AND RISERS
-    set landings [dict create]
-    set runs [dict create]
-    dict for {key span} $spans {
-        lassign $key y net
-        lassign $span low high
-        if {[dict exists $riser_x $net]} {
-            set x [dict get $riser_x $net]
-            set low [expr {min($low, $x)}]
-            set high [expr {max($high, $x)}]
-            dict lappend landings $net $y
+    set centre [expr {2.15 + $width / 2.0}]
+    set rows_end [expr {2.15 + $width + 0.15}]
+    set previous ""
+    set row_y {}
+    set k 0
+    foreach row $rows {
+        lassign $row type nets roles gate
+        set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+        set list [lay::row_tracks $gate $nets $rail]
+        set count [llength $list]
+        if {$previous eq ""} {
+            set yc [expr {max($bias_y + 5.9, $band_top + 0.52 - 0.9 + $step * ($count - 1))}]
+        } elseif {$previous ne $type} {
+            set yc [expr {$yc + 2.6}]
+        } elseif {$type eq "n"} {
+            set yc [expr {$yc + max(2.4, $step * $count)}]
+        } else {
+            set yc [expr {$yc + max(2.4, $step * $previous_count)}]
         }
-        dict lappend runs $y [list $low $high $net]
+        set row_heights [lay::row_heights $type $yc $list]
+        set left [expr {$centre - [extent $type $nets] / 2.0 + ([lindex $nets 0] eq $rail ? 0 : $::lay::dummy_offset)}]
+        set left [expr {2.15 + round(($left - 2.15) / 0.01) * 0.01}]
+        lay::finger_row ${name}_row$k $type $yc $left $nets $roles $gate $row_heights
+        lappend row_y [list $type $yc $left [expr {$left + ([llength $nets] - 1) * $::lay::pitch}] $row_heights]
+        set previous $type
+        set previous_count $count
+        incr k
     }
-    dict for {y list} $runs {
-        set end ""
-        foreach run [lsort -real -index 0 $list] {
-            lassign $run low high net
-            if {$end ne "" && $low - $end < 0.51} {error "track at $y: $net runs into $owner"}
-            cccii::track $y [expr {$low - 0.15}] [expr {$high + 0.15}]
-            set end $high
-            set owner $net
+
+    # PMOS BIAS ROW
+    set bias_p_y [expr {max($yc - 0.9 + $step * ($previous_count - 1) + 3.9, $yc + 5.2)}]
+    set p_heights [dict create mb3_mid [expr {$bias_p_y - 1.2}] mb4_mid [expr {$bias_p_y - 0.4}] \
+        pb [expr {$bias_p_y + 0.4}] gn [expr {$bias_p_y + 1.2}]]
+    set bias_p_end [lay::bias_row p $bias_p_y $bias_p_fingers $p_heights]
+    set height [expr {$bias_p_y + 5.035}]
+    set right [expr {max($loop_end, $rows_end + 1.5, $bias_p_end)}]
+
+    # RISERS
+    # Nets that land at more than one height rise just right of the NMOS
+    # bias row, the switch nets beside the switches.
+    set riser_x [dict create]
+    set x [expr {$bias_end + 1.0}]
+    foreach net {pb gn mp mn z m6_mid m8_mid MNF_t1 MN3_t1 zc_mid} {
+        dict set riser_x $net $x
+        set x [expr {$x + 0.6}]
+    }
+
+    # SWITCHES
+    # Bit i holds SN and MIN in the bias band and SP and MIP beside the PMOS
+    # bias row, in the same columns. The PMOS side is two blocks of two bits
+    # on the same heights, with their risers on either side.
+    if {$gain} {
+        set left_nets {out dn0 dn1 dn2 dn3 dp0 dp1 g0 g1 gb0 gb1}
+        set right_nets {dp2 dp3 g2 g3 gb2 gb3}
+        set x [expr {max($loop_end, $bias_p_end) + 2.0}]
+        foreach net $left_nets {
+            dict set riser_x $net $x
+            set x [expr {$x + 0.6}]
         }
+        set switch_x [expr {$x + 0.5}]
+        set x [expr {$switch_x + 24.5}]
+        foreach net $right_nets {
+            dict set riser_x $net $x
+            set x [expr {$x + 0.6}]
+        }
+        set switch_end $x
+        lay::device sg13_hv_nmos switch_n {w 0.5 l 0.45 nf 1 topc 1 botc 0}
+        lay::device sg13_hv_pmos switch_p {w 1 l 0.45 nf 1 topc 0 botc 1}
+        load $name -silent
+
+        # The PMOS blocks keep clear of the top tracks of the finger rows.
+        set sn_y [expr {$bias_y + 0.7}]
+        set p_top [tcl::mathfunc::max {*}[dict values [lindex $row_y end 4]]]
+        set sp_y [expr {$p_top + 0.54 + 1.2 + 3 * $step}]
+        set below [dict create]
+        set k 0
+        foreach net {out dn0 dn1 dn2 dn3 gb0 gb1 gb2 gb3} {
+            dict set below $net [expr {$sn_y - 0.3 - $step * $k}]
+            incr k
+        }
+        foreach bit {0 1 2 3} {dict set below g$bit [expr {$sn_y + 0.95 + $step * $bit}]}
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set x [expr {$switch_x + 1.0 + 6.0 * $bit}]
+            lay::switch switch_n $x $sn_y dn$bit out g$bit $below [expr {$bias_y - 4.1}]
+            lay::switch switch_n [expr {$x + 3.0}] $sn_y vss gb$bit g$bit $below [expr {$bias_y - 4.1}]
+
+            # Gates below the devices, drains above; MIP drains land on a
+            # second gb track above.
+            set pair [expr {$bit % 2}]
+            set above [dict create out [expr {$sp_y + 1.2}] dp$bit [expr {$sp_y + 1.2 + $step * (1 + $pair)}] \
+                gb$bit [expr {$sp_y - 1.2 - $step * $pair}] g$bit [expr {$sp_y - 1.2 - $step * (2 + $pair)}]]
+            lay::switch switch_p $x $sp_y dp$bit out gb$bit $above [expr {$bias_p_y + 4.1}]
+            dict set above gb$bit [expr {$sp_y + 1.2 + $step * (3 + $pair)}]
+            lay::switch switch_p [expr {$x + 3.0}] $sp_y vdd gb$bit g$bit $above [expr {$bias_p_y + 4.1}]
+        }
+        set right [expr {max($right, $switch_end)}]
+        set height [expr {max($height, $sp_y + 1.2 + 4 * $step + 0.15 + 0.21 + 1.0)}]
     }
-    dict for {net ys} $landings {
-        if {[llength $ys] > 1} {cccii::riser [dict get $riser_x $net] $ys}
-    }
+    set width [expr {$right + 1.4}]
 
     # PORTS
-    cccii::pin vdd metal2 2.0 48.4 4.0 49.0
-    cccii::pin vss metal2 2.0 0.5 4.0 1.1
-    cccii::pin mn metal3 [expr {$width - 0.9}] [expr {$row1_y + 0.8}] [expr {$width - 0.1}] [expr {$row1_y + 1.0}]
-    cccii::pin mp metal3 [expr {$width - 0.9}] [expr {$prow_y - 1.0}] [expr {$width - 0.1}] [expr {$prow_y - 0.8}]
-    dict for {net y} $edge_pins {
-        cccii::pin $net metal3 0.1 [expr {$y - 0.1}] 0.9 [expr {$y + 0.1}]
+    # ib, y, x and z leave on the left edge, out and the code bits of A on
+    # the right edge.
+    foreach net {ib y x} {lay::mark $net [dict get $heights $net] 0.15}
+    set z_y [dict get [lindex $row_y 0 4] z]
+    lay::mark z $z_y 0.15
+    set ports [dict create ib [dict get $heights ib] y [dict get $heights y] x [dict get $heights x] z $z_y]
+    if {$gain} {
+        foreach net {out g0 g1 g2 g3} {
+            lay::mark $net [dict get $below $net] [expr {$width - 0.15}]
+            dict set ports $net [dict get $below $net]
+        }
+    }
+    lay::finish $riser_x
+    dict for {net y} $ports {
+        set x [expr {$net in {ib y x z} ? 0.1 : $width - 0.9}]
+        lay::pin $net metal3 $x [expr {$y - 0.1}] [expr {$x + 0.8}] [expr {$y + 0.1}]
     }
 
-    save gain_mirror
+    # TIES AND WELLS
+    # The bias band's tie stops short of the wells of M2 and M4 (NW.f1).
+    lay::ptie 2.0 [expr {$bias_y - 4.265}] [expr {$m2_x - 7.0}] [expr {$bias_y - 3.965}]
+    if {$width - 2.0 > $m4_x + 10.0} {
+        lay::ptie [expr {$m4_x + 8.4}] [expr {$bias_y - 4.265}] [expr {$width - 2.0}] [expr {$bias_y - 3.965}]
+    }
+    lay::spine_tie [expr {$bias_y - 4.265}] [expr {$bias_y - 3.965}] 2.0 [expr {$width - 2.0}] $width
+    foreach entry $row_y {
+        lassign $entry type yc left end
+        lay::row_tie $type $yc 2.0 [expr {$width - 2.0}] $width
+    }
+    lay::ntie 2.0 [expr {$bias_p_y + 3.965}] [expr {$width - 2.0}] [expr {$bias_p_y + 4.265}]
+    lay::spine_tie [expr {$bias_p_y + 3.965}] [expr {$bias_p_y + 4.265}] 2.0 [expr {$width - 2.0}] $width
+    set first_p [lsearch -index 0 $row_y p]
+    set well_y [expr {[lindex $row_y $first_p 1] - 1.035}]
+    lay::rect nwell 1.2 $well_y [expr {$width - 1.2}] [expr {$bias_p_y + 5.035}]
+
+    # RAILS
+    set split [expr {$well_y - 1.0}]
+    lay::rect metal2 0 0 $width 0.6
+    lay::rect metal2 0 [expr {$height - 1.0}] $width $height
+    foreach x [list 0.2 [expr {$width - 1.2}]] {
+        lay::rect metal2 $x 0 [expr {$x + 1.0}] $split
+        lay::rect metal2 $x [expr {$well_y + 0.5}] [expr {$x + 1.0}] $height
+    }
+    lay::pin vss metal2 2.0 0.1 4.0 0.5
+    lay::pin vdd metal2 2.0 [expr {$height - 0.8}] 4.0 [expr {$height - 0.2}]
+
+    puts [format "%s: %.2f by %.2f um" $name $width $height]
+    dict set ::lay::target width $width
+    dict set ::lay::target height $height
+    dict set ::lay::target ports $ports
+    save $name
+    return $::lay::target
 }
 
 }
 
+# Z MIRROR ROWS
+# Rows are listed from the bias band upwards. Units of the gain copy and of
+# the second Z copy sit between those of the Z mirrors. In the NMOS rows and
+# in the PMOS rows, the upper half repeats the lower half turned by 180
+# degrees, so every copy shares the centroid of its mirror. A device that
+# ends a row on its own drain (one finger, an odd pair or a series stack)
+# has a dummy of its own beyond it and faces a unit of the same finger
+# count at the turned position.
+namespace eval zrows {
+
+proc row {type sequence kinds gate {left ""} {right ""}} {
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    set row [lay::add_units [lay::row_start $rail] $sequence $kinds]
+    if {$left ne ""} {set row [lay::row_end $row left {*}$left]}
+    if {$right ne ""} {
+        set row [lay::row_end $row right {*}$right]
+    } else {
+        set row [lay::row_close $row $rail]
+    }
+    lassign $row nets roles
+    return [list $type $nets $roles $gate]
+}
+
+proc a {} {
+    global mirror_fingers fixed_fingers
+    if {$mirror_fingers != 20 || $fixed_fingers != 17} {error "rows of A are laid out for 20 and 17 fingers"}
+    set n [dict create 6 {a_mirror_n m6_mid mn} 8 {a_mirror_n m8_mid z} F {a_gain_n MNF_t1 out} \
+        3 {a_gain_n MN3_t1 dn3} 2 {a_gain_n MN2_t1 dn2}]
+    set p [dict create 5 {a_mirror_p {} mp} 7 {a_mirror_p {} z} F {a_gain_p {} out} \
+        3 {a_gain_p {} dp3} 2 {a_gain_p {} dp2}]
+    return [list \
+        [row n {2 8 F 8 8 8 F 8} $n mn] \
+        [row n {6 F 6 3 6 F 6 6} $n mn {{dn1 -} a_gain_n}] \
+        [row n {6 6 F 6 3 6 F 6} $n mn {} {{MNF_t1 out} a_gain_n}] \
+        [row n {8 F 8 8 8 F 8} $n mn {} {{- - - dn0} a_gain_n}] \
+        [row p {5 7 F 5 7 F 5 3 7 F 7 5 F 7 5} $p mp {{dp0 -} a_gain_p} {out a_gain_p}] \
+        [row p {5 7 F 5 7 F 7 3 5 F 7 5 F 7 5 2} $p mp {dp1 a_gain_p}]]
+}
+
+proc b {} {
+    global mirror_fingers copy_fingers
+    if {$mirror_fingers != 20 || $copy_fingers != 20} {error "rows of B are laid out for 20 fingers"}
+    set n [dict create 6 {b_mirror_n m6_mid mn} 8 {b_mirror_n m8_mid z} C {b_copy_n zc_mid z}]
+    set p [dict create 5 {b_mirror_p {} mp} 7 {b_mirror_p {} z} C {b_copy_p {} z}]
+    return [list \
+        [row n {8 C 8 8 C 8 C 8} $n mn] \
+        [row n {6 6 C 6 C 6 6} $n mn] \
+        [row n {6 6 C 6 C 6 6} $n mn] \
+        [row n {8 C 8 C 8 8 C 8} $n mn] \
+        [row p {5 7 C 5 7 C 5 7 C 5 7 C 5 7 C} $p mp] \
+        [row p {C 7 5 C 7 5 C 7 5 C 7 5 C 7 5} $p mp]]
+}
+
+}
+
+# CORE
+# A above the shared vss rail, B mirrored below it.
 namespace eval core {
 
-proc draw {} {
-    set half 49.7
-    set cell_width 446.0
-    set gap 2.0
-    set mirror_width $gain::width
-    set xa [expr {$mirror_width + $gap}]
-    set right [expr {$xa + $cell_width}]
-    set edge [expr {$right + 6.5}]
-
+proc draw {a b} {
     load core -silent
     box values 0 0 0 0
-
-    # FLOORPLAN
-    # Conveyor A above the shared vss strap, B mirrored below it, the gain
-    # mirror on the left of A at the heights of A's Z mirror rows.
-    cccii::put gain_mirror 0 $half
-    cccii::put cccii $xa $half
-    cccii::put cccii $xa $half v
-
-    # GAIN MIRROR TO A
-    foreach y {20.4 26.6} {
-        cccii::rect metal3 $mirror_width [expr {$half + $y}] $xa [expr {$half + $y + 0.3}]
-    }
-    cccii::rect metal2 $mirror_width $half $xa [expr {$half + 1.6}]
-    cccii::rect metal2 $mirror_width [expr {$half + 47.7}] $xa [expr {2 * $half}]
-
-    # VDD RETURN
-    # A's top strap and B's bottom strap meet only on this Metal2 column.
-    cccii::rect metal2 [expr {$right + 1.0}] 0 [expr {$right + 3.0}] [expr {2 * $half}]
-    cccii::rect metal2 $right 0 [expr {$right + 3.0}] 2.0
-    cccii::rect metal2 $right [expr {2 * $half - 2.0}] [expr {$right + 3.0}] [expr {2 * $half}]
+    lay::put cccii_a 0 0
+    lay::put cccii_b 0 0 v
+    set width [dict get $a width]
+    set top [dict get $a height]
+    set bottom [expr {-[dict get $b height]}]
+    set ports_a [dict get $a ports]
+    set ports_b [dict get $b ports]
+    set edge -2.4
 
     # LOOP NODES
-    # n joins A.x and B.z, m joins A.z and B.y, each on one Metal4 riser just
-    # outside the conveyors.
-    set n_x [expr {$right + 4.0}]
-    set m_x [expr {$right + 5.0}]
-    foreach {x ys} [list $n_x [list [expr {$half + 13.9}] [expr {$half - 22.75}]] \
-                         $m_x [list [expr {$half + 22.75}] [expr {$half - 12.7}]]] {
-        foreach y $ys {
-            cccii::track $y $right [expr {$x + 0.15}]
-        }
-        cccii::riser $x $ys
+    # n joins A.x and B.z, m joins A.z and B.y, each on one Metal4 riser left
+    # of the conveyors.
+    foreach {net x upper lower} [list n -0.8 [dict get $ports_a x] [dict get $ports_b z] \
+                                      m -1.4 [dict get $ports_a z] [dict get $ports_b y]] {
+        set lower [expr {-$lower}]
+        lay::track $upper $edge 0.5
+        lay::track $lower [expr {$x - 0.15}] 0.5
+        lay::riser $x [list $upper $lower]
+        lay::pin $net metal3 [expr {$edge + 0.1}] [expr {$upper - 0.1}] [expr {$edge + 0.9}] [expr {$upper + 0.1}]
     }
-    set n_pin [expr {$half - 5.0}]
-    set m_pin [expr {$half + 5.0}]
-    cccii::track $n_pin [expr {$n_x - 0.15}] $edge
-    cccii::via via3 $n_x $n_pin
-    cccii::track $m_pin [expr {$m_x - 0.15}] $edge
-    cccii::via via3 $m_x $m_pin
 
     # BIAS AND GROUND INPUTS
-    set inputs [list iba [expr {$half + 11.5}] vagq [expr {$half + 12.7}] \
-        ibb [expr {$half - 11.5}] vag [expr {$half - 13.9}]]
+    set inputs [list iba [dict get $ports_a ib] vagq [dict get $ports_a y] \
+        ibb [expr {-[dict get $ports_b ib]}] vag [expr {-[dict get $ports_b x]}]]
     foreach {net y} $inputs {
-        cccii::track $y $right $edge
+        lay::track $y $edge 0.5
+        lay::pin $net metal3 [expr {$edge + 0.1}] [expr {$y - 0.1}] [expr {$edge + 0.9}] [expr {$y + 0.1}]
     }
 
-    # PORTS
-    foreach {net y} [concat $inputs [list n $n_pin m $m_pin]] {
-        cccii::pin $net metal3 [expr {$edge - 0.9}] [expr {$y - 0.1}] [expr {$edge - 0.1}] [expr {$y + 0.1}]
+    # OUTPUT AND CODE
+    foreach net {out g0 g1 g2 g3} {
+        set y [dict get $ports_a $net]
+        lay::track $y [expr {$width - 1.0}] $width
+        lay::pin [expr {$net eq "out" ? "iout" : $net}] metal3 [expr {$width - 0.9}] [expr {$y - 0.1}] \
+            [expr {$width - 0.1}] [expr {$y + 0.1}]
     }
-    dict for {net y} $gain::edge_pins {
-        if {$net eq "out"} {set net iout}
-        set y [expr {$half + $y}]
-        cccii::rect metal3 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
-        cccii::pin $net metal3 0.1 [expr {$y - 0.1}] 0.9 [expr {$y + 0.1}]
-    }
-    cccii::rect metal2 [expr {$xa + 2.0}] [expr {2 * $half - 1.6}] [expr {$xa + 4.0}] [expr {2 * $half - 0.4}]
-    cccii::pin vdd metal2 [expr {$xa + 2.1}] [expr {2 * $half - 1.5}] [expr {$xa + 3.9}] [expr {2 * $half - 0.5}]
-    cccii::rect metal2 [expr {$xa + 2.0}] [expr {$half - 0.8}] [expr {$xa + 4.0}] [expr {$half + 0.8}]
-    cccii::pin vss metal2 [expr {$xa + 2.1}] [expr {$half - 0.7}] [expr {$xa + 3.9}] [expr {$half + 0.7}]
+
+    # VDD RETURN
+    # A's top rail and B's bottom rail meet only on this Metal2 column.
+    lay::rect metal2 [expr {$width + 0.5}] $bottom [expr {$width + 1.5}] $top
+    lay::rect metal2 [dict get $b width] $bottom [expr {$width + 1.5}] [expr {$bottom + 1.0}]
+    lay::rect metal2 $width [expr {$top - 1.0}] [expr {$width + 1.5}] $top
+    lay::pin vdd metal2 [expr {$width + 0.6}] [expr {$top - 0.9}] [expr {$width + 1.4}] [expr {$top - 0.1}]
+    lay::pin vss metal2 2.0 -0.5 4.0 0.5
+    puts [format "core: %.2f by %.2f um" [expr {$width + 1.5 - $edge}] [expr {$top - $bottom}]]
 }
 
 }
 
-cccii::draw
-gain::draw
-core::draw
+set a [conveyor::draw cccii_a [zrows::a] 1]
+set b [conveyor::draw cccii_b [zrows::b] 0]
+core::draw $a $b
 save core
 gds write core.gds
 quit -noprompt

@@ -137,9 +137,9 @@ class Filter:
                     bias_a=bias_a, bias_b=bias_b)
 
     def ideal_f0(self, codes):
-        """f0 = 1/(2 pi Rx sqrt(C1 C2)), with Rx the geometric mean of Rx_A and Rx_B."""
+        """f0 = sqrt(kA kB/(Rx_A Rx_B C1 C2))/(2 pi), with the Z ratios kA and kB of the two conveyors."""
         loop = self.loop(codes)
-        return 1 / (2 * math.pi * math.sqrt(loop.rx_a * loop.rx_b * loop.c1 * loop.c2))
+        return math.sqrt(loop.mirror_a * loop.mirror_b / (loop.rx_a * loop.rx_b * loop.c1 * loop.c2)) / (2 * math.pi)
 
     # TWO-PORT AT N AND M
     # Currents into the core: at N, 1/Rx_A + s C_N and the Z of B driven from M through Rx_B and vag;

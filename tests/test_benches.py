@@ -126,7 +126,7 @@ def test_bench_outside_the_signoff_tool_fails(project):
 
 def test_source_bench_known_answers(project, standin):
     found = run(project, "source")
-    assert list(found) == ["gain_at_3meg_db", "gain_at_1p5meg_db", "f0_at_plus_1pf_pct", "f0_at_plus_3pf_pct"]
+    assert list(found) == ["gain_at_5meg_db", "gain_at_3p5meg_db", "f0_at_plus_0p5pf_pct", "f0_at_plus_1pf_pct"]
     codes = standin.codes()
     f0, _, gain = standin.peak(codes)
 
@@ -135,13 +135,13 @@ def test_source_bench_known_answers(project, standin):
         other.source_siemens, other.source_farads = 1 / ohms, farads
         return other.peak(codes)
 
-    assert found["gain_at_3meg_db"] == pytest.approx(driver(3e6, 1e-12)[2] - gain, abs=3e-3)
-    assert found["gain_at_1p5meg_db"] == pytest.approx(driver(1.5e6, 1e-12)[2] - gain, abs=3e-3)
+    assert found["gain_at_5meg_db"] == pytest.approx(driver(5e6, 1e-12)[2] - gain, abs=3e-3)
+    assert found["gain_at_3p5meg_db"] == pytest.approx(driver(3.5e6, 1e-12)[2] - gain, abs=3e-3)
+    assert found["f0_at_plus_0p5pf_pct"] == pytest.approx((driver(10e6, 1.5e-12)[0] / f0 - 1) * 100, abs=0.02)
     assert found["f0_at_plus_1pf_pct"] == pytest.approx((driver(10e6, 2e-12)[0] / f0 - 1) * 100, abs=0.02)
-    assert found["f0_at_plus_3pf_pct"] == pytest.approx((driver(10e6, 4e-12)[0] / f0 - 1) * 100, abs=0.02)
     # a lower driver resistance damps the resonator, and more capacitance lowers f0
-    assert found["gain_at_1p5meg_db"] < found["gain_at_3meg_db"] < 0
-    assert found["f0_at_plus_3pf_pct"] < found["f0_at_plus_1pf_pct"] < 0
+    assert found["gain_at_3p5meg_db"] < found["gain_at_5meg_db"] < 0
+    assert found["f0_at_plus_1pf_pct"] < found["f0_at_plus_0p5pf_pct"] < 0
 
 
 # OPERATING POINT AND POWER-UP

@@ -7,7 +7,7 @@ import pytest
 from conftest import ROOT
 
 TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
-CELLS = ["cccii", "gain_mirror", "rx_dac", "ofs_dac", "bias_dist"]
+CELLS = ["cccii", "gain_mirror", "z_copy", "rx_dac", "ofs_dac", "bias_dist"]
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
 

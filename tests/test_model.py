@@ -78,6 +78,16 @@ def test_mirror_gains_set_f0_but_not_the_gain(mirror_a, mirror_b):
     assert found.gain_db == pytest.approx(0.0, abs=0.01)
 
 
+def test_z_ratio_of_two_with_c1_twice_c2_gives_q_of_two():
+    count = len(POINTS)
+    model = Filter(ideal(mirror_b=[2.0] * count, c1_farad=2 * C2))
+    found = model.response(CODES)
+    assert model.ideal_f0(CODES) == pytest.approx(formula_f0(c1=2 * C2) * math.sqrt(2), rel=1e-12)
+    assert found.f0 == pytest.approx(formula_f0(c1=2 * C2) * math.sqrt(2), rel=3e-4)
+    assert found.q == pytest.approx(2.0, rel=2e-3)
+    assert found.gain_db == pytest.approx(0.0, abs=0.01)
+
+
 @pytest.mark.parametrize("rx_a, rx_b", [(1.1 * RX, RX), (RX, 1.1 * RX)])
 def test_unequal_conveyors_in_either_order(rx_a, rx_b):
     count = len(POINTS)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "xschem"))
 import schematic  # noqa: E402
 
 DRAWN = ["cccii", "gain_mirror"]
-CELLS = ["cccii", "gain_mirror", "rx_dac", "ofs_dac", "bias_dist"]
+CELLS = ["cccii", "gain_mirror", "z_copy", "rx_dac", "ofs_dac", "bias_dist"]
 
 # Pins that may reach their net through a label: bulk ties to a rail, the estimated wire loads, and the
 # gain mirror's switch gates, whose code lines would cross the page.

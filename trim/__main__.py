@@ -9,7 +9,7 @@ from .limits import LIMITS, binding_rows, corners
 from .testbench import ROOT, Setup, SimulationError, kit_header, run_folder
 from .tester import SpiceTester
 
-CELLS = ["cccii", "gain_mirror", "rx_dac", "ofs_dac", "bias_dist"]
+CELLS = ["cccii", "gain_mirror", "z_copy", "rx_dac", "ofs_dac", "bias_dist"]
 
 
 def setup_from(arguments):

@@ -24,17 +24,18 @@ for column in (BIAS, COPY, LOOP, FOLLOW, OUT):
     cell.wire("vss", (column, N2 + 30), (column, VSS))
 
 # BIAS MIRRORS
-# Each Ib device is a series pair at L 10u, an effective L of 20u at the same W/L, because conveyor B's
-# Y current (source minus sink) reaches the output offset one to one. The pairs keep Vdsat near 0.1 V.
+# Each Ib device is a series pair, an effective L of 12u, because conveyor B's Y current (source minus sink)
+# reaches the output offset one to one. At 0.35 uA the pairs keep Vdsat near 0.1 V with a third of the
+# gate area of the 0.5 uA design.
 # Without the cascode MB2 ran 2 V above MB0 in drain voltage, and Y took the 1.25% excess of the PMOS copy.
 # Its gate sits one diode above MB0 and not on Y: with the gate on Y the conveyor latched with Y low and
 # sinking Ib, because Y of A is fed through the megohms of the quiet tap.
 cell.mos("nmos", "MB0C", ["ib", "ib", "ibl", "vss"], BIAS, CASC, gate="right", bulk="label",
          note="level shift diode, same size and current as MB2C", w="2u", l="2u")
 cell.mos("nmos", "MB0B", ["ibl", "ibl", "mb0_mid", "vss"], BIAS, N1, gate="right", bulk="label",
-         note="upper half of the pair", w="48u", l="10u", ng="8")
+         note="upper half of the pair", w="24u", l="6u", ng="4")
 cell.mos("nmos", "MB0A", ["mb0_mid", "ibl", "vss", "vss"], BIAS, N2, gate="right",
-         note="Ib diode, 8 fingers of 6u", w="48u", l="10u", ng="8")
+         note="Ib diode, 4 fingers of 6u", w="24u", l="6u", ng="4")
 cell.port("ib", LEFT, CASC - 60, "left")
 cell.wire("ib", (LEFT, CASC - 60), (BIAS, CASC - 60), (BIAS, CASC - 30))
 cell.wire("ib", (BIAS, CASC - 60), (BIAS + 100, CASC - 60), (BIAS + 100, CASC))
@@ -50,9 +51,9 @@ cell.wire("mb0_mid", (BIAS, N1 + 30), (BIAS, N2 - 30))
 cell.name_wire("mb0_mid", BIAS, N1 + 50, "left")
 
 cell.mos("pmos", "MB3A", ["mb3_mid", "pb", "vdd", "vdd"], COPY, P1, gate="right",
-         note="PMOS Ib diode, 16 fingers of 7u", w="112u", l="10u", ng="16")
+         note="PMOS Ib diode, 8 fingers of 6u", w="48u", l="6u", ng="8")
 cell.mos("pmos", "MB3B", ["pb", "pb", "mb3_mid", "vdd"], COPY, P2, gate="right", bulk="label",
-         note="upper half of the pair", w="112u", l="10u", ng="16")
+         note="upper half of the pair", w="48u", l="6u", ng="8")
 cell.wire("mb3_mid", (COPY, P1 + 30), (COPY, P2 - 30))
 cell.name_wire("mb3_mid", COPY, P1 + 50, "left")
 cell.wire("pb", (COPY, P2 + 30), (COPY, CASC - 30))
@@ -64,9 +65,9 @@ for row in (P1, P2):
 cell.mos("nmos", "MB2C", ["pb", "ib", "mb2_casc", "vss"], COPY, CASC, bulk="label",
          note="cascode: MB2 drain at MB0's", w="2u", l="2u")
 cell.mos("nmos", "MB2B", ["mb2_casc", "ibl", "mb2_mid", "vss"], COPY, N1, bulk="label",
-         note="upper half of the pair", w="48u", l="10u", ng="8")
+         note="upper half of the pair", w="24u", l="6u", ng="4")
 cell.mos("nmos", "MB2A", ["mb2_mid", "ibl", "vss", "vss"], COPY, N2,
-         note="feeds the PMOS Ib reference", w="48u", l="10u", ng="8")
+         note="feeds the PMOS Ib reference", w="24u", l="6u", ng="4")
 cell.wire("mb2_casc", (COPY, CASC + 30), (COPY, N1 - 30))
 cell.name_wire("mb2_casc", COPY, N1 - 30, "right")
 cell.wire("mb2_mid", (COPY, N1 + 30), (COPY, N2 - 30))
@@ -74,16 +75,16 @@ cell.name_wire("mb2_mid", COPY, N1 + 50, "left")
 
 # TRANSLINEAR LOOP
 cell.mos("pmos", "MB4A", ["mb4_mid", "pb", "vdd", "vdd"], LOOP, P1,
-         note="plain Ib source, no cascode: drives a 1/gm node", w="112u", l="10u", ng="16")
+         note="plain Ib source, no cascode: drives a 1/gm node", w="48u", l="6u", ng="8")
 cell.mos("pmos", "MB4B", ["gn", "pb", "mb4_mid", "vdd"], LOOP, P2, bulk="label",
-         note="upper half of the pair", w="112u", l="10u", ng="16")
+         note="upper half of the pair", w="48u", l="6u", ng="8")
 cell.wire("mb4_mid", (LOOP, P1 + 30), (LOOP, P2 - 30))
 cell.name_wire("mb4_mid", LOOP, P1 + 50, "right")
 
 cell.mos("nmos", "M1", ["gn", "gn", "y", "vss"], LOOP, L1, gate="right", bulk="label",
-         note="Vov 0.25 V at 0.5 uA: Y window at the top code", w="1.5u", l="7u")
+         note="Rx 169k at 0.35 uA: wider grows C1 and C2, narrower closes the Y window", w="1.2u", l="10u")
 cell.mos("pmos", "M2", ["gp", "gp", "y", "y"], LOOP, L2, gate="right",
-         note="well on source; 4.9 times M1 gives gm_p = n gm_n", w="7.35u", l="7u")
+         note="well on source; 4.7 times M1 splits the N-P imbalance between -20 and 70 C", w="5.6u", l="10u")
 cell.wire("gn", (LOOP, P2 + 30), (LOOP, L1 - 30))
 cell.wire("gn", (LOOP, L1 - 60), (LOOP + 60, L1 - 60), (LOOP + 60, L1))
 cell.wire("gn", (LOOP + 40, L1), (FOLLOW - 40, L1))
@@ -97,27 +98,27 @@ cell.wire("gp", (LOOP + 40, L2), (FOLLOW - 40, L2))
 cell.name_wire("gp", LOOP + 60, L2 + 70, "right")
 
 cell.mos("nmos", "MB1B", ["gp", "ibl", "mb1_mid", "vss"], LOOP, N1, bulk="label",
-         note="upper half of the pair", w="48u", l="10u", ng="8")
+         note="upper half of the pair", w="24u", l="6u", ng="4")
 cell.mos("nmos", "MB1A", ["mb1_mid", "ibl", "vss", "vss"], LOOP, N2,
-         note="Ib sink, Vdsat near 0.1 V at 1 uA for the Y window", w="48u", l="10u", ng="8")
+         note="Ib sink, Vdsat near 0.1 V at 0.7 uA for the Y window", w="24u", l="6u", ng="4")
 cell.wire("mb1_mid", (LOOP, N1 + 30), (LOOP, N2 - 30))
 cell.name_wire("mb1_mid", LOOP, N1 + 50, "left")
 
 cell.mos("nmos", "M3", ["mp", "gn", "x", "vss"], FOLLOW, L1, bulk="label",
-         note="equal to M1, so Iq = Ib", w="1.5u", l="7u")
+         note="equal to M1, so Iq = Ib", w="1.2u", l="10u")
 cell.mos("pmos", "M4", ["mn", "gp", "x", "x"], FOLLOW, L2,
-         note="equal to M2, well on source", w="7.35u", l="7u")
+         note="equal to M2, well on source", w="5.6u", l="10u")
 cell.wire("x", (FOLLOW, L1 + 30), (FOLLOW, L2 - 30))
 cell.wire("x", (FOLLOW, (L1 + L2) // 2), (RIGHT, (L1 + L2) // 2))
 cell.port("x", RIGHT, (L1 + L2) // 2, "right")
 
 # MIRRORS TO Z
-# The NMOS mirror is a series pair of 40 fingers of 0.3u/5u, the kit's narrowest finger. At L 5u its
-# pole sits near 2 MHz, so the Z output lags by 2.5 degrees at 50 kHz (4 degrees at 0.2u/10u).
+# The NMOS mirror is a series pair of 20 fingers of 0.3u/5u, the kit's narrowest finger. Twenty fingers
+# at 0.35 uA keep about the pole of the 40-finger mirror at 0.5 uA in half its area.
 cell.mos("pmos", "M5", ["mp", "mp", "vdd", "vdd"], FOLLOW, P1, gate="right",
-         note="40 fingers of 0.3u, the gain mirror unit; L 5u for the mirror pole", w="12u", l="5u", ng="40")
+         note="20 fingers of 0.3u, the gain mirror unit; L 5u for the mirror pole", w="6u", l="5u", ng="20")
 cell.mos("pmos", "M7", ["z", "mp", "vdd", "vdd"], OUT, P1,
-         note="1:1 copy of M3's current", w="12u", l="5u", ng="40")
+         note="1:1 copy of M3's current", w="6u", l="5u", ng="20")
 cell.wire("mp", (FOLLOW, P1 + 30), (FOLLOW, L1 - 30))
 cell.wire("mp", (FOLLOW, P1 + 60), (FOLLOW + 80, P1 + 60), (FOLLOW + 80, P1))
 cell.wire("mp", (FOLLOW + 40, P1), (OUT - 40, P1))
@@ -125,13 +126,13 @@ cell.wire("mp", (FOLLOW + 140, P1), (FOLLOW + 140, VDD + 30), (RIGHT, VDD + 30))
 cell.port("mp", RIGHT, VDD + 30, "right")
 
 cell.mos("nmos", "M6B", ["mn", "mn", "m6_mid", "vss"], FOLLOW, N1, gate="right", bulk="label",
-         note="upper half", w="12u", l="5u", ng="40")
+         note="upper half", w="6u", l="5u", ng="20")
 cell.mos("nmos", "M6A", ["m6_mid", "mn", "vss", "vss"], FOLLOW, N2, gate="right",
-         note="lower half: 40 of the gain mirror's N fingers", w="12u", l="5u", ng="40")
+         note="lower half: 20 of the gain mirror's N fingers", w="6u", l="5u", ng="20")
 cell.mos("nmos", "M8B", ["z", "mn", "m8_mid", "vss"], OUT, N1, bulk="label",
-         note="upper half", w="12u", l="5u", ng="40")
+         note="upper half", w="6u", l="5u", ng="20")
 cell.mos("nmos", "M8A", ["m8_mid", "mn", "vss", "vss"], OUT, N2,
-         note="1:1 copy of M4's current", w="12u", l="5u", ng="40")
+         note="1:1 copy of M4's current", w="6u", l="5u", ng="20")
 cell.wire("mn", (FOLLOW, L2 + 30), (FOLLOW, N1 - 30))
 cell.wire("mn", (FOLLOW, L2 + 70), (FOLLOW + 80, L2 + 70), (FOLLOW + 80, N1), (FOLLOW + 80, N2))
 for row in (N1, N2):

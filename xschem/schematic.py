@@ -15,6 +15,7 @@ SYMBOLS = {
     "pmos": ("sg13g2_pr/sg13_hv_pmos.sym", "XM", {"model": "sg13_hv_pmos", "spiceprefix": "X", "ng": "1", "m": "1"}),
     "cmim": ("sg13g2_pr/cap_cmim.sym", "XC", {"model": "cap_cmim", "spiceprefix": "X", "m": "1"}),
     "rppd": ("sg13g2_pr/rppd.sym", "XR", {"model": "rppd", "spiceprefix": "X", "m": "1", "b": "0", "body": "vss"}),
+    "rhigh": ("sg13g2_pr/rhigh.sym", "XR", {"model": "rhigh", "spiceprefix": "X", "m": "1", "b": "0", "body": "vss"}),
     "cpara": ("sg13g2_pr/cap_cpara.sym", "XC", {"model": "cparasitic", "spiceprefix": "X"}),
 }
 PINS = {
@@ -22,6 +23,7 @@ PINS = {
     "pmos": ("d", "g", "s", "b"),
     "cmim": ("c0", "c1"),
     "rppd": ("p", "m"),
+    "rhigh": ("p", "m"),
     "cpara": ("c0", "c1"),
 }
 

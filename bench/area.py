@@ -1,0 +1,104 @@
+import json
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = {"bias_dist": "bias distributor and vag driver", "rx_dac": "Rx DAC", "ofs_dac": "offset DAC"}
+TOP = ROOT / "netlist/medtrimfilter.spice"
+CORE_REPORT = ROOT / "build/signoff/core/report.json"
+BUDGET_UM2 = 65000
+
+# LAYOUT FACTORS
+# An undrawn block is its gate, resistor and capacitor area times these. The MOS factor is that of the drawn
+# core (its bounding box over its gate area); the MIM factor covers the 0.6 um unit spacing and a dummy ring.
+MOS_FACTOR = 3.0
+RPPD_FACTOR = 2.0
+MIM_FACTOR = 1.3
+
+SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+DEVICE = re.compile(r"^x\S+\s.*?\b(sg13_hv_nmos|sg13_hv_pmos|rppd|cap_cmim)\b(.*)$", re.IGNORECASE)
+
+
+class AreaError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|k|m|u|n|p|f)?", text.lower())
+    if not match:
+        raise AreaError(f"not a number: {text!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1)
+
+
+def areas(lines):
+    """Gate, rppd and MIM area (um²) of the device lines of one subcircuit; w holds every finger."""
+    found = {"mos": 0.0, "rppd": 0.0, "mim": 0.0}
+    for line in lines:
+        match = DEVICE.match(line.strip())
+        if not match:
+            continue
+        values = dict(re.findall(r"(\w+)=(\S+)", match[2]))
+        try:
+            width, length = number(values["w"]), number(values["l"])
+        except KeyError as missing:
+            raise AreaError(f"no {missing} in {line.strip()!r}") from None
+        count = number(values.get("m", "1"))
+        kind = {"sg13_hv_nmos": "mos", "sg13_hv_pmos": "mos"}.get(match[1].lower(), match[1].lower())
+        found["rppd" if kind == "rppd" else "mim" if kind == "cap_cmim" else "mos"] += width * length * count * 1e12
+    return found
+
+
+def subcircuit(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s[^\n]*\n(.*?)^\.ends", text)
+    if not match:
+        raise AreaError(f"no subcircuit {name}")
+    return match[1].splitlines()
+
+
+def core_area(path=CORE_REPORT):
+    """Area (um²) of the drawn core from the sign-off's report."""
+    try:
+        report = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise AreaError(f"no readable core report at {path}: {error}") from None
+    try:
+        value = float(report["figures"]["core.area_um2"])
+    except (KeyError, TypeError, ValueError):
+        raise AreaError(f"{path} has no figure core.area_um2") from None
+    if not value > 0:
+        raise AreaError(f"{path} gives a core area of {value}")
+    return value
+
+
+def table(cells, top_text, core):
+    rows = []
+    for cell, name in BLOCKS.items():
+        found = areas(subcircuit(cells[cell], cell))
+        total = found["mos"] * MOS_FACTOR + found["rppd"] * RPPD_FACTOR + found["mim"] * MIM_FACTOR
+        rows.append((name, found, total, "estimated"))
+    rows.append(("core, drawn", None, core, "sign-off of signoff/core.toml"))
+    passives = areas(subcircuit(top_text, "medtrimfilter"))
+    rows.append(("C1, C2 and the lead resistor", passives, passives["mim"] * MIM_FACTOR + passives["rppd"] * RPPD_FACTOR,
+                 "estimated"))
+    return rows
+
+
+def main():
+    try:
+        cells = {cell: (ROOT / f"build/{cell}.spice").read_text() for cell in BLOCKS}
+        rows = table(cells, TOP.read_text(), core_area())
+    except (OSError, AreaError) as error:
+        print(f"area: {error}", file=sys.stderr)
+        return 1
+    print(f"{'block':32s} {'gate':>8s} {'rppd':>8s} {'MIM':>8s} {'area':>9s}  source")
+    for name, found, total, source in rows:
+        parts = [f"{found[kind]:8.0f}" if found else f"{'':8s}" for kind in ("mos", "rppd", "mim")]
+        print(f"{name:32s} {' '.join(parts)} {total:9.0f}  {source}")
+    whole = sum(total for _, _, total, _ in rows)
+    print(f"{'whole macro':32s} {'':26s} {whole:9.0f}  budget {BUDGET_UM2} um²")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+
+import area  # noqa: E402
+
+CELL = """.subckt demo vdd vss a b
+XM1 a b vss vss sg13_hv_nmos w=2u l=3u ng=2 m=2
+XM2 a b vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 m=1
+XR1 a b vss rppd w=0.5u l=10u b=0 m=1
+XC1 a vss cap_cmim w=10u l=20u m=1
+XCW1 a vss cparasitic C=20f
+.ends
+"""
+
+
+def test_known_areas():
+    found = area.areas(area.subcircuit(CELL, "demo"))
+    assert found["mos"] == pytest.approx(2 * 3 * 2 + 0.5 * 10)
+    assert found["rppd"] == pytest.approx(5)
+    assert found["mim"] == pytest.approx(200)
+
+
+def test_garbled_size_fails():
+    with pytest.raises(area.AreaError):
+        area.areas(["XM1 a b vss vss sg13_hv_nmos w=2x l=3u"])
+
+
+def test_missing_length_fails():
+    with pytest.raises(area.AreaError):
+        area.areas(["XM1 a b vss vss sg13_hv_nmos w=2u"])
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(area.AreaError):
+        area.subcircuit(CELL, "other")
+
+
+def test_core_area_from_report(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": {"core.area_um2": 12345.6}}))
+    assert area.core_area(report) == pytest.approx(12345.6)
+
+
+@pytest.mark.parametrize("text", [None, "{", json.dumps({"figures": {}}), json.dumps({"figures": {"core.area_um2": 0}})])
+def test_core_area_refuses_missing_or_garbled_reports(tmp_path, text):
+    report = tmp_path / "report.json"
+    if text is not None:
+        report.write_text(text)
+    with pytest.raises(area.AreaError):
+        area.core_area(report)
