@@ -10,14 +10,15 @@ CORE_REPORT = ROOT / "build/signoff/core/report.json"
 BUDGET_UM2 = 65000
 
 # LAYOUT FACTORS
-# An undrawn block is its gate, resistor and capacitor area times these. The MOS factor is that of the drawn
-# core (its bounding box over its gate area); the MIM factor covers the 0.6 um unit spacing and a dummy ring.
+# An undrawn block is its gate, resistor and capacitor area times these. The MOS factor is near that of the
+# drawn core (its bounding box over its gate area). The MIM factor takes a 63.8 um unit to a 65.2 um pitch
+# (0.6 um MIM space, 0.6 um Metal5 enclosure each side, Metal5 space) with a margin for the plate straps.
 MOS_FACTOR = 3.0
-RPPD_FACTOR = 2.0
-MIM_FACTOR = 1.3
+RESISTOR_FACTOR = 2.0
+MIM_FACTOR = 1.1
 
 SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-DEVICE = re.compile(r"^x\S+\s.*?\b(sg13_hv_nmos|sg13_hv_pmos|rppd|cap_cmim)\b(.*)$", re.IGNORECASE)
+DEVICE = re.compile(r"^x\S+\s.*?\b(sg13_hv_nmos|sg13_hv_pmos|rppd|rhigh|cap_cmim)\b(.*)$", re.IGNORECASE)
 
 
 class AreaError(Exception):
@@ -32,8 +33,8 @@ def number(text):
 
 
 def areas(lines):
-    """Gate, rppd and MIM area (um²) of the device lines of one subcircuit; w holds every finger."""
-    found = {"mos": 0.0, "rppd": 0.0, "mim": 0.0}
+    """Gate, resistor and MIM area (um²) of the device lines of one subcircuit; w holds every finger."""
+    found = {"mos": 0.0, "resistor": 0.0, "mim": 0.0}
     for line in lines:
         match = DEVICE.match(line.strip())
         if not match:
@@ -44,8 +45,8 @@ def areas(lines):
         except KeyError as missing:
             raise AreaError(f"no {missing} in {line.strip()!r}") from None
         count = number(values.get("m", "1"))
-        kind = {"sg13_hv_nmos": "mos", "sg13_hv_pmos": "mos"}.get(match[1].lower(), match[1].lower())
-        found["rppd" if kind == "rppd" else "mim" if kind == "cap_cmim" else "mos"] += width * length * count * 1e12
+        kind = {"rppd": "resistor", "rhigh": "resistor", "cap_cmim": "mim"}.get(match[1].lower(), "mos")
+        found[kind] += width * length * count * 1e12
     return found
 
 
@@ -75,11 +76,11 @@ def table(cells, top_text, core):
     rows = []
     for cell, name in BLOCKS.items():
         found = areas(subcircuit(cells[cell], cell))
-        total = found["mos"] * MOS_FACTOR + found["rppd"] * RPPD_FACTOR + found["mim"] * MIM_FACTOR
+        total = found["mos"] * MOS_FACTOR + found["resistor"] * RESISTOR_FACTOR + found["mim"] * MIM_FACTOR
         rows.append((name, found, total, "estimated"))
     rows.append(("core, drawn", None, core, "sign-off of signoff/core.toml"))
     passives = areas(subcircuit(top_text, "medtrimfilter"))
-    rows.append(("C1, C2 and the lead resistor", passives, passives["mim"] * MIM_FACTOR + passives["rppd"] * RPPD_FACTOR,
+    rows.append(("C1, C2 and the lead resistor", passives, passives["mim"] * MIM_FACTOR + passives["resistor"] * RESISTOR_FACTOR,
                  "estimated"))
     return rows
 
@@ -91,9 +92,9 @@ def main():
     except (OSError, AreaError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
-    print(f"{'block':32s} {'gate':>8s} {'rppd':>8s} {'MIM':>8s} {'area':>9s}  source")
+    print(f"{'block':32s} {'gate':>8s} {'resistor':>8s} {'MIM':>8s} {'area':>9s}  source")
     for name, found, total, source in rows:
-        parts = [f"{found[kind]:8.0f}" if found else f"{'':8s}" for kind in ("mos", "rppd", "mim")]
+        parts = [f"{found[kind]:8.0f}" if found else f"{'':8s}" for kind in ("mos", "resistor", "mim")]
         print(f"{name:32s} {' '.join(parts)} {total:9.0f}  {source}")
     whole = sum(total for _, _, total, _ in rows)
     print(f"{'whole macro':32s} {'':26s} {whole:9.0f}  budget {BUDGET_UM2} um²")

@@ -12,6 +12,7 @@ CELL = """.subckt demo vdd vss a b
 XM1 a b vss vss sg13_hv_nmos w=2u l=3u ng=2 m=2
 XM2 a b vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 m=1
 XR1 a b vss rppd w=0.5u l=10u b=0 m=1
+XR2 a b vss rhigh w=0.5u l=20u b=0 m=2
 XC1 a vss cap_cmim w=10u l=20u m=1
 XCW1 a vss cparasitic C=20f
 .ends
@@ -21,7 +22,7 @@ XCW1 a vss cparasitic C=20f
 def test_known_areas():
     found = area.areas(area.subcircuit(CELL, "demo"))
     assert found["mos"] == pytest.approx(2 * 3 * 2 + 0.5 * 10)
-    assert found["rppd"] == pytest.approx(5)
+    assert found["resistor"] == pytest.approx(5 + 20)
     assert found["mim"] == pytest.approx(200)
 
 
