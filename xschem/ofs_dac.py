@@ -20,8 +20,9 @@ def string(tag, fingers, count, drain, note):
 
 
 # REFERENCE
-# Eight fingers take the 250 nA, so one finger alone would carry 31 nA and the LSB is 1.95 nA.
-string("ref", 8, 1, "iref", "8 fingers of 1u/10u, diode. Series-parallel division: no steering or dump per bit")
+# Four fingers take the 125 nA from the bias distributor, so one finger alone would carry 31 nA
+# and the LSB is 1.95 nA.
+string("ref", 4, 1, "iref", "4 fingers of 1u/10u, diode. Series-parallel division: no steering or dump per bit")
 
 # MAGNITUDE STRINGS
 # Bits 1 to 4 use eight devices in series, so their area follows their weight. The worst DNL

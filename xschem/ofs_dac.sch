@@ -15,7 +15,7 @@ C {iopin.sym} -400 -20 0 0 {name=p6 lab=s2}
 C {iopin.sym} -400 10 0 0 {name=p7 lab=s3}
 C {iopin.sym} -400 40 0 0 {name=p8 lab=s4}
 C {iopin.sym} -400 70 0 0 {name=p9 lab=s5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MREF_1 model=sg13_hv_nmos spiceprefix=X ng=8 m=1 w=8u l=10u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MREF_1 model=sg13_hv_nmos spiceprefix=X ng=4 m=1 w=4u l=10u}
 N 20 -30 40 -30 {lab=iref}
 C {lab_pin.sym} 40 -30 0 0 {name=l0 lab=iref}
 N -20 0 -40 0 {lab=iref}
@@ -24,7 +24,7 @@ N 20 30 40 30 {lab=vss}
 C {lab_pin.sym} 40 30 0 0 {name=l2 lab=vss}
 N 20 0 40 0 {lab=vss}
 C {lab_pin.sym} 40 0 0 0 {name=l3 lab=vss}
-T {8 fingers of 1u/10u, diode. Series-parallel division: no steering or dump per bit} 110 -20 0 0 0.18 0.18 {}
+T {4 fingers of 1u/10u, diode. Series-parallel division: no steering or dump per bit} 110 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MBIT4_1 model=sg13_hv_nmos spiceprefix=X ng=8 m=1 w=8u l=10u}
 N 20 110 40 110 {lab=bit4_1}
 C {lab_pin.sym} 40 110 0 0 {name=l4 lab=bit4_1}
