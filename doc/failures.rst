@@ -208,6 +208,16 @@ DAC reference ratio read with the bench's iref
    The bench's 1 uA iref has 10 MOhm beside it, so 0.92 uA reaches MR0, and a 0.59u sink sized on an
    ideal 1 uA gave 114 nA for iref_rx. The sink is 0.64u (125.3 nA at tt).
 
+Core layout
+-----------
+
+Rows of 0.3 um fingers too long for the core budget
+   The refolded core placed the gain copy and the second Z copy in the Z mirror rows and measured
+   271.9 by 69.4 um (18,869 um², 3.9 to 1, signoff run of signoff/core.toml, 2026-12-25), over the
+   15,000 um² and 3 to 1 of the revision. Each 0.3u/5u finger row is about 4.5 um high for 0.3 um of
+   channel, because every net of the row takes a Metal3 track of its own above it, and the 6u/6u bias
+   rows run as long as the finger rows.
+
 Test benches and tools
 ----------------------
 

@@ -19,7 +19,8 @@ xc2a mc vss cap_cmim w=63.8u l=63.8u
 xc2b mc vss cap_cmim w=63.8u l=63.8u
 xc2c mc vss cap_cmim w=63.8u l=63.8u
 
-* The phase lag of the Z mirrors at 50 kHz raises Q above 2. 14 kOhm in series with C2 puts a zero near
-* 620 kHz that returns that phase (Q 2.02 at tt on the schematic core), with gain codes to spare both ways.
-xrz m mc vss rppd w=1u l=53u b=0
+* The phase lag of the Z mirrors at 50 kHz raises Q above 2. 20 kOhm in series with C2 puts a zero near
+* 440 kHz that returns that phase (Q 1.99 at tt on the extracted core, 14 kOhm gave 2.13), with gain codes
+* to spare both ways.
+xrz m mc vss rppd w=1u l=75u b=0
 .ends medtrimfilter
