@@ -116,6 +116,52 @@ MIM units under the 55 pF budget
    The 70.7u units of 7.5 pF gave no count near C1 = 2 C2 = 36.6 pF. The units are 63.8u x 63.8u
    (6.1 pF), six for C1 and three for C2, so Q rests on a unit count.
 
+THD at fast_cold against the symmetry row
+   With the 5.6u PMOS loop devices the whole filter gave -39.3 dB at fast_cold (H2 -39.5 dB), on the
+   schematic core and on the extracted core alike, and -45.7 dB at fast_hot. The N-P balance drifts with
+   temperature, so the loop width trades the cold corner against the hot one, and cccii_symmetry bounds
+   the trade at fast_hot. Three widths were run (bench thd and bench cccii, schematic core, 2026-12-25):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - M2, M4
+        - THD fast_cold (dB)
+        - THD fast_hot (dB)
+        - symmetry fast_cold / fast_hot (%)
+      * - 5.2u
+        - -45.2
+        - -41.0
+        - -0.15 / -1.50
+      * - 5.4u
+        - -41.8
+        - -43.4
+        - +0.36 / -1.13
+      * - 5.5u
+        - -40.5
+        - -44.6
+        - +0.61 / -0.95
+
+   5.5u is kept, the widest that meets the symmetry row at fast_hot with THD at -40 dB or below at fast_cold.
+   The margin at fast_cold is 0.5 dB. A wider margin needs a loop whose N-P balance drifts less than 1.6%
+   from -20 to 70 C, or more Ib at fast_cold, which the 55 pF budget does not give.
+
+Y room above vag at the top Rx code at 3.0 V
+   At Rx code 63 (Ib near 0.69 uA) node m reaches only 174 mV above vag at slow_cold and 170 mV at
+   slow_hot before conveyor B stops taking the input, against the 200 mV of cccii_y_room_high (bench
+   operating, schematic core, 2026-12-25). The narrow NMOS loop device that gives Rx near 170 kOhm at
+   0.35 uA needs 1.39 V of Vgs at 0.69 uA and -20 C, and gn then leaves the MB4 pair 89 mV, so the pair
+   is in triode. Two further tries were run on the same bench:
+
+   * MB3 and MB4 as parallel pairs from vdd (Vdsat of one 6u device in place of a 12u stack): 186 and
+     178 mV, and the offset copy loses its long channel.
+   * The same with 15 fixed units in the Rx DAC in place of 20 (0.65 uA at the top code): 176 and
+     212 mV, because at code 0 the class-AB range of B then limits the window to 247 mV at slow_cold.
+
+   The window is bounded by the loop's headroom at the top code and by the class-AB range at code 0, and
+   the 55 pF budget sets the Rx that fixes both. The series pairs and 20 fixed units are kept, and the row
+   stays open with 170 mV as its best figure.
+
 Trim DACs
 ---------
 
@@ -217,6 +263,40 @@ Rows of 0.3 um fingers too long for the core budget
    15,000 um² and 3 to 1 of the revision. Each 0.3u/5u finger row is about 4.5 um high for 0.3 um of
    channel, because every net of the row takes a Metal3 track of its own above it, and the 6u/6u bias
    rows run as long as the finger rows.
+
+Switch block beside the PMOS bias row
+   With M1 and M3 stacked in the bias band (loop 9.5 um shorter), the core still measured 262.4 by
+   69.4 um (18,209 um², signoff run of signoff/core.toml, 2026-12-25), because the gain switches of A
+   sat in a block of their own past the end of the PMOS bias row. They now sit right of A's finger rows
+   in four lanes, one for each bit, with every switch net on the height of its own row track, and A is
+   as wide as B. The first lanes failed M2.d on gate stubs just under their track and M2.b where a gb
+   via above SP came 0.165 um from its drain Metal2. Gate stubs are now at least 0.6 um long and the gb
+   tracks lie 0.75 um or more above SP, which gave 225.2 by 69.4 um (15,628 um², signoff run of
+   signoff/core.toml, 2026-12-25).
+
+Band ties side by side at the shared vss rail
+   With the pins and the vdd return moved inside the conveyors (221.3 um wide) the bias band was lowered
+   so that its tie met the mirrored tie of B at y = 0. Ties from 0 to 0.3 um on each side left the
+   contacts 0.16 um apart across the seam (553 Cnt.b and 2 V1.b errors, signoff run of
+   signoff/core.toml, 2026-12-25). The tie is now centred on y = 0, so the two copies lie on each other.
+   The planted fault short_gain_ties then no longer failed LU.b, because B's tie still reached A's rows,
+   and the patch now cuts the band tie in both conveyors.
+
+Top rail and well cut too far
+   A 0.6 um vdd rail over the top tie failed NW.e1, because the tie's N+ reaches 0.07 um past its contact
+   strip and the well must cover it by 0.62 um. The well now ends 4.955 um above the PMOS bias row's centre.
+   Lowering the first finger row against the bias band failed NW.f1 against the wells of M2 and M4
+   until those wells were trimmed to the kit device's own and the row kept 5.69 um above the bias row's
+   centre. The core measures 220.4 by 67.8 um (14,938 um², 3.25 to 1, signoff run of
+   signoff/core.toml, 2026-12-25).
+
+Aspect of 3 to 1 out of reach with single bias rows
+   The PMOS bias row is 34 fingers at 6.38 um, 217 um long, and the NMOS bias row with the loop is 216 um,
+   so the long side cannot come under the 212 um that 3 to 1 and 15,000 um² together allow. Folding the
+   PMOS bias rows into two rows each adds about 7 um of height per conveyor, which then holds the long
+   side to 183 um, and the NMOS band and the finger rows would have to fold as well. An estimate of that
+   floorplan is near 16,000 um², so the 14,938 um² core at 3.25 to 1 is kept and the aspect row stays
+   open.
 
 Test benches and tools
 ----------------------

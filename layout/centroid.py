@@ -74,6 +74,14 @@ def gate_centroid(gates, boxes, role):
     return sx / area, sy / area
 
 
+def aspect(top):
+    """Long side over short side of the cell's bounding box."""
+    box = top.dbbox()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise LayoutError(f"cell {top.name} has no extent")
+    return max(box.width(), box.height()) / min(box.width(), box.height())
+
+
 def measure(top):
     found = markers(top)
     missing = sorted({role for pair in PAIRS.values() for role in pair} - set(found))
@@ -86,6 +94,7 @@ def measure(top):
         first = gate_centroid(gates, found[copy], copy)
         second = gate_centroid(gates, found[mirror], mirror)
         figures[name] = math.hypot(first[0] - second[0], first[1] - second[1]) * dbu
+    figures["aspect"] = aspect(top)
     return figures
 
 

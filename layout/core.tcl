@@ -79,7 +79,7 @@ proc ntie {x1 y1 x2 y2} {
 proc spine_tie {y1 y2 x1 x2 width} {
     rect metal1 [expr {min($x1, 0.2)}] $y1 [expr {max($x2, $width - 0.2)}] $y2
     rect via1 0.4 $y1 1.0 $y2
-    rect via1 [expr {$width - 1.0}] $y1 [expr {$width - 0.4}] $y2
+    rect via1 [expr {$width - 0.8}] $y1 [expr {$width - 0.2}] $y2
 }
 
 # Metal4 riser joining the tracks of one net
@@ -474,10 +474,31 @@ proc row_tracks {gate nets rail} {
     return $list
 }
 
+# The first count heights of a list that lie between low and high
+proc pick {list low high count} {
+    set found {}
+    foreach y $list {
+        if {[llength $found] < $count && $y > $low && $y < $high} {lappend found $y}
+    }
+    if {[llength $found] < $count} {error "no $count free heights between $low and $high"}
+    return $found
+}
+
+# The highest of a net's heights under a limit
+proc below {heights limit} {
+    set best ""
+    foreach y $heights {
+        if {$y < $limit && ($best eq "" || $y > $best)} {set best $y}
+    }
+    if {$best eq ""} {error "no height under $limit in $heights"}
+    return $best
+}
+
 # SWITCHES
 # Switch and inverter devices of 0.45 um length. Source and drain rise or
 # drop on Metal2 to their tracks, a rail source runs on Metal1 to its tie.
-proc switch {name x y source drain gate heights rail_end} {
+# A gate contact on top starts gate_top above the device centre.
+proc switch {name x y source drain gate heights rail_end {gate_top 0.23}} {
     put $name $x $y
     set up [expr {[dict get $heights $gate] < $y}]
     foreach net [list $source $drain] side {-1 1} {
@@ -503,7 +524,9 @@ proc switch {name x y source drain gate heights rail_end} {
     if {$up} {
         rect metal2 [expr {$x - 0.115}] $track [expr {$x + 0.115}] [expr {$y - 0.48}]
     } else {
-        rect metal2 [expr {$x - 0.115}] [expr {$y + 0.23}] [expr {$x + 0.115}] $track
+        # A gate track just above the contact leaves too little Metal2 (M2.d).
+        rect metal2 [expr {$x - 0.115}] [expr {$y + $gate_top}] [expr {$x + 0.115}] \
+            [expr {max($track + 0.15, $y + $gate_top + 0.6)}]
     }
     via via2 $x $track
     mark $gate $track $x
@@ -540,7 +563,7 @@ proc draw {name rows gain} {
     # FLOORPLAN
     # Heights in the bias band: bias nets in the row's own columns, loop nets
     # beside it. The gate tracks of the loop lie below the gate contacts.
-    set bias_y 4.72
+    set bias_y 4.115  ;# the band tie lies on its mirror in the other conveyor
     set heights [dict create]
     set k 0
     foreach net {gp ib gn mb0_mid mb1_mid mb2_mid ibl mb2_casc pb y x mp mn} {
@@ -557,19 +580,24 @@ proc draw {name rows gain} {
     # tapped beside its source. The kit's guard ring is not used: without a
     # top gate contact it clips the pSD over the gate (pSD.i1).
     set loop_y $bias_y
-    set m1_x [expr {$bias_end + 2.5 + 5.34}]
-    set m3_x [expr {$m1_x + 11.0}]
-    set mb0c_x [expr {$m3_x + 7.0}]
+    set m1_x [expr {$bias_end + 2.5 + 5.34 + 1.5}]
+    set m3_x [expr {$m1_x - 1.5}]
+    set mb0c_x [expr {$m1_x + 7.0}]
     set mb2c_x [expr {$mb0c_x + 3.0}]
-    set m2_x [expr {$mb2c_x + 9.5}]
-    set m4_x [expr {$m2_x + 15.5}]
+    set m2_x [expr {$mb2c_x + 8.5}]
+    set m4_x [expr {$m2_x + 14.5}]
     set loop_end [expr {$m4_x + 7.4}]
+
+    # M3 sits above M1 and 1.5 um to its left, so that the source column of
+    # M1 passes clear of the gate contact of M3 on Metal2.
+    set m1_y [expr {$loop_y - 0.82}]
+    set m3_y [expr {$loop_y + 1.78}]
     lay::device sg13_hv_nmos loop_n {w 1.2 l 10 nf 1 topc 0 botc 1}
-    lay::device sg13_hv_pmos loop_p {w 5.6 l 10 nf 1 topc 0 botc 1}
+    lay::device sg13_hv_pmos loop_p {w 5.5 l 10 nf 1 topc 0 botc 1}
     lay::device sg13_hv_nmos cascode {w 2 l 2 nf 1 topc 0 botc 1}
     load $name -silent
-    lay::put loop_n $m1_x $loop_y
-    lay::put loop_n $m3_x $loop_y
+    lay::put loop_n $m1_x $m1_y
+    lay::put loop_n $m3_x $m3_y
     lay::put cascode $mb0c_x $loop_y
     lay::put cascode $mb2c_x $loop_y
     lay::put loop_p $m2_x $loop_y
@@ -577,40 +605,40 @@ proc draw {name rows gain} {
     foreach x [list $m2_x $m4_x] {
         lay::ntie [expr {$x + 6.34}] [expr {$loop_y - 2.5}] [expr {$x + 6.64}] [expr {$loop_y + 2.5}]
         lay::rect metal1 [expr {$x + 5.04}] [expr {$loop_y - 1.5}] [expr {$x + 6.4}] [expr {$loop_y + 1.5}]
-        lay::rect nwell [expr {$x - 6.0}] [expr {$loop_y - 3.3}] [expr {$x + 7.4}] [expr {$loop_y + 3.7}]
+        lay::rect nwell [expr {$x - 6.0}] [expr {$loop_y - 3.3}] [expr {$x + 7.4}] [expr {$loop_y + 3.55}]
     }
 
-    # drains (left) and sources (right); the drain of a diode joins its gate
-    # contact on Metal2
+    # drains (left) and sources (right) at the device's height; the drain of
+    # a diode joins its gate contact on Metal2
     set columns [list \
-        [expr {$m1_x - 5.19}] gn [expr {$m1_x + 5.19}] y \
-        [expr {$m3_x - 5.19}] mp [expr {$m3_x + 5.19}] x \
-        [expr {$mb0c_x - 1.19}] ib [expr {$mb0c_x + 1.19}] ibl \
-        [expr {$mb2c_x - 1.19}] pb [expr {$mb2c_x + 1.19}] mb2_casc \
-        [expr {$m2_x - 5.19}] gp [expr {$m2_x + 5.19}] y \
-        [expr {$m4_x - 5.19}] mn [expr {$m4_x + 5.19}] x]
+        [expr {$m1_x - 5.19}] gn $m1_y [expr {$m1_x + 5.19}] y $m1_y \
+        [expr {$m3_x - 5.19}] mp $m3_y [expr {$m3_x + 5.19}] x $m3_y \
+        [expr {$mb0c_x - 1.19}] ib $loop_y [expr {$mb0c_x + 1.19}] ibl $loop_y \
+        [expr {$mb2c_x - 1.19}] pb $loop_y [expr {$mb2c_x + 1.19}] mb2_casc $loop_y \
+        [expr {$m2_x - 5.19}] gp $loop_y [expr {$m2_x + 5.19}] y $loop_y \
+        [expr {$m4_x - 5.19}] mn $loop_y [expr {$m4_x + 5.19}] x $loop_y]
     set diodes [dict create [expr {$m1_x - 5.19}] [list $m1_x 0.87] [expr {$mb0c_x - 1.19}] [list $mb0c_x 1.27] \
         [expr {$m2_x - 5.19}] [list $m2_x 3.07]]
-    foreach {x net} $columns {
+    foreach {x net device_y} $columns {
         if {[dict exists $diodes $x]} {
             lassign [dict get $diodes $x] centre depth
-            set bar [expr {$loop_y - $depth}]
-            lay::rect metal2 [expr {$x - 0.1}] [expr {$bar - 0.14}] [expr {$x + 0.1}] $loop_y
-            lay::rect metal2 [expr {$x - 0.1}] [expr {$bar - 0.14}] $centre [expr {$bar + 0.29}]
+            set bar [expr {$device_y - $depth}]
+            lay::rect metal2 [expr {$x - 0.1}] [expr {$bar - 0.14}] [expr {$x + 0.1}] $device_y
+            lay::rect metal2 [expr {$x - 0.1}] [expr {$bar - 0.14}] $centre [expr {$bar + 0.34}]
             continue
         }
         set y [dict get $heights $net]
-        lay::rect metal2 [expr {$x - 0.15}] [expr {min($loop_y, $y) - 0.15}] [expr {$x + 0.15}] [expr {max($loop_y, $y) + 0.15}]
+        lay::rect metal2 [expr {$x - 0.15}] [expr {min($device_y, $y) - 0.15}] [expr {$x + 0.15}] [expr {max($device_y, $y) + 0.15}]
         lay::via via2 $x $y
         lay::mark $net $y $x
     }
 
-    # gates: centre, depth of the contact below the device centre, net
-    set bars [list $m1_x 0.87 gn $m3_x 0.87 gn $mb0c_x 1.27 ib $mb2c_x 1.27 ib \
-        $m2_x 3.07 gp $m4_x 3.07 gp]
-    foreach {x depth net} $bars {
+    # gates: centre, height, depth of the contact below the device centre, net
+    set bars [list $m1_x $m1_y 0.87 gn $m3_x $m3_y 0.87 gn $mb0c_x $loop_y 1.27 ib $mb2c_x $loop_y 1.27 ib \
+        $m2_x $loop_y 3.07 gp $m4_x $loop_y 3.07 gp]
+    foreach {x device_y depth net} $bars {
         set y [dict get $heights $net]
-        lay::rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$loop_y - $depth + 0.1}]
+        lay::rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$device_y - $depth + 0.1}]
         lay::via via2 $x $y
         lay::mark $net $y $x
     }
@@ -634,7 +662,9 @@ proc draw {name rows gain} {
         set list [lay::row_tracks $gate $nets $rail]
         set count [llength $list]
         if {$previous eq ""} {
-            set yc [expr {max($bias_y + 5.9, $band_top + 0.52 - 0.9 + $step * ($count - 1))}]
+            # The tie of the first row keeps 0.62 um from the wells of M2
+            # and M4 (NW.f1).
+            set yc [expr {max($bias_y + 5.69, $band_top + 0.52 - 0.9 + $step * ($count - 1))}]
         } elseif {$previous ne $type} {
             set yc [expr {$yc + 2.6}]
         } elseif {$type eq "n"} {
@@ -657,12 +687,12 @@ proc draw {name rows gain} {
     set p_heights [dict create mb3_mid [expr {$bias_p_y - 1.2}] mb4_mid [expr {$bias_p_y - 0.4}] \
         pb [expr {$bias_p_y + 0.4}] gn [expr {$bias_p_y + 1.2}]]
     set bias_p_end [lay::bias_row p $bias_p_y $bias_p_fingers $p_heights]
-    set height [expr {$bias_p_y + 5.035}]
+    set height [expr {$bias_p_y + 4.955}]  ;# well 0.62 um over the top tie (NW.e1)
     set right [expr {max($loop_end, $rows_end + 1.5, $bias_p_end)}]
 
     # RISERS
     # Nets that land at more than one height rise just right of the NMOS
-    # bias row, the switch nets beside the switches.
+    # bias row, the switch nets right of the finger rows.
     set riser_x [dict create]
     set x [expr {$bias_end + 1.0}]
     foreach net {pb gn mp mn z m6_mid m8_mid MNF_t1 MN3_t1 zc_mid} {
@@ -671,57 +701,77 @@ proc draw {name rows gain} {
     }
 
     # SWITCHES
-    # Bit i holds SN and MIN in the bias band and SP and MIP beside the PMOS
-    # bias row, in the same columns. The PMOS side is two blocks of two bits
-    # on the same heights, with their risers on either side.
+    # The switches of A fill the space right of the finger rows, in one lane
+    # of four devices for each bit. SN and MIN sit between the tie of the top
+    # NMOS row and the well, SP and MIP between the ties of the PMOS rows.
+    # The row tracks of the switch nets run on into the lanes at their own
+    # heights. The code lines and gb take the heights of the rows' other
+    # nets, which end at the rows.
     if {$gain} {
-        set left_nets {out dn0 dn1 dn2 dn3 dp0 dp1 g0 g1 gb0 gb1}
-        set right_nets {dp2 dp3 g2 g3 gb2 gb3}
-        set x [expr {max($loop_end, $bias_p_end) + 2.0}]
-        foreach net $left_nets {
+        set last_n [lindex $row_y [expr {[lsearch -index 0 $row_y p] - 1}]]
+        set last_p [lindex $row_y end]
+        set sn_y [expr {[lindex $last_n 1] - 0.1}]
+        set sp_y [expr {[lindex $last_p 1] - 0.1}]
+        set n_tie [expr {[lindex $last_n 1] - 1.285}]
+        set p_tie [expr {[lindex $last_p 1] + 1.285}]
+
+        # heights of every row track, and those free right of the rows
+        set switch_nets {out dn0 dn1 dn2 dn3 dp0 dp1 dp2 dp3}
+        set own [dict create]
+        set free {}
+        foreach entry $row_y {
+            dict for {net y} [lindex $entry 4] {
+                if {$net in $switch_nets} {
+                    dict lappend own $net $y
+                } else {
+                    lappend free $y
+                }
+            }
+        }
+        set free [lsort -real $free]
+        set gate_heights [lay::pick $free [expr {$sn_y + 0.4}] $sp_y 4]
+        set low_heights [lay::pick [lsort -real -decreasing $free] 0 [expr {$sn_y - 0.4}] 4]
+        set all [lsort -real [concat $free {*}[dict values $own]]]
+        lappend all [expr {[lindex $all end] + $step}]
+        # The vias of the gb tracks above SP must clear its drain and source
+        # Metal2 (M2.b).
+        set high_heights [lay::pick $all [expr {$sp_y + 0.75}] 1000 4]
+        set dp2_y [lindex [lay::pick [lsort -real -decreasing $free] [lindex $gate_heights end] [expr {$sp_y - 0.2}] 1] 0]
+
+        set out_n [lay::below [dict get $own out] $sn_y]
+        set out_p [lay::below [dict get $own out] $sp_y]
+
+        # Nets on several rows rise left of the lanes, gb in its own lane.
+        set x [expr {$rows_end + 0.6}]
+        foreach net {out dn3 dp3 dp2} {
             dict set riser_x $net $x
             set x [expr {$x + 0.6}]
         }
-        set switch_x [expr {$x + 0.5}]
-        set x [expr {$switch_x + 24.5}]
-        foreach net $right_nets {
-            dict set riser_x $net $x
-            set x [expr {$x + 0.6}]
-        }
-        set switch_end $x
+        set lane_x [expr {$x + 1.0}]
         lay::device sg13_hv_nmos switch_n {w 0.5 l 0.45 nf 1 topc 1 botc 0}
         lay::device sg13_hv_pmos switch_p {w 1 l 0.45 nf 1 topc 0 botc 1}
+        lay::device sg13_hv_pmos switch_pt {w 1 l 0.45 nf 1 topc 1 botc 0}
         load $name -silent
-
-        # The PMOS blocks keep clear of the top tracks of the finger rows.
-        set sn_y [expr {$bias_y + 0.7}]
-        set p_top [tcl::mathfunc::max {*}[dict values [lindex $row_y end 4]]]
-        set sp_y [expr {$p_top + 0.54 + 1.2 + 3 * $step}]
-        set below [dict create]
-        set k 0
-        foreach net {out dn0 dn1 dn2 dn3 gb0 gb1 gb2 gb3} {
-            dict set below $net [expr {$sn_y - 0.3 - $step * $k}]
-            incr k
-        }
-        foreach bit {0 1 2 3} {dict set below g$bit [expr {$sn_y + 0.95 + $step * $bit}]}
+        set ports_right [dict create out $out_n]
         for {set bit 0} {$bit < 4} {incr bit} {
-            set x [expr {$switch_x + 1.0 + 6.0 * $bit}]
-            lay::switch switch_n $x $sn_y dn$bit out g$bit $below [expr {$bias_y - 4.1}]
-            lay::switch switch_n [expr {$x + 3.0}] $sn_y vss gb$bit g$bit $below [expr {$bias_y - 4.1}]
-
-            # Gates below the devices, drains above; MIP drains land on a
-            # second gb track above.
-            set pair [expr {$bit % 2}]
-            set above [dict create out [expr {$sp_y + 1.2}] dp$bit [expr {$sp_y + 1.2 + $step * (1 + $pair)}] \
-                gb$bit [expr {$sp_y - 1.2 - $step * $pair}] g$bit [expr {$sp_y - 1.2 - $step * (2 + $pair)}]]
-            lay::switch switch_p $x $sp_y dp$bit out gb$bit $above [expr {$bias_p_y + 4.1}]
-            dict set above gb$bit [expr {$sp_y + 1.2 + $step * (3 + $pair)}]
-            lay::switch switch_p [expr {$x + 3.0}] $sp_y vdd gb$bit g$bit $above [expr {$bias_p_y + 4.1}]
+            set x [expr {$lane_x + 5.0 * $bit}]
+            set g_y [lindex $gate_heights $bit]
+            set gb_low [lindex $low_heights $bit]
+            set gb_high [lindex $high_heights $bit]
+            set dp_y [expr {$bit == 2 ? $dp2_y : [lay::below [dict get $own dp$bit] $sp_y]}]
+            if {$bit == 2} {lay::mark dp2 $dp2_y [dict get $riser_x dp2]}
+            set lane [dict create out $out_n dn$bit [lay::below [dict get $own dn$bit] $sn_y] \
+                g$bit $g_y gb$bit $gb_low]
+            lay::switch switch_n $x $sn_y dn$bit out g$bit $lane $n_tie
+            lay::switch switch_n [expr {$x + 2.5}] $sn_y vss gb$bit g$bit $lane $n_tie
+            set lane [dict create out $out_p dp$bit $dp_y gb$bit $gb_high g$bit $g_y]
+            lay::switch switch_pt $x $sp_y dp$bit out gb$bit $lane $p_tie 0.48
+            lay::switch switch_p [expr {$x + 2.5}] $sp_y vdd gb$bit g$bit $lane $p_tie
+            dict set riser_x gb$bit [expr {$x + 1.25}]
+            dict set ports_right g$bit $g_y
         }
-        set right [expr {max($right, $switch_end)}]
-        set height [expr {max($height, $sp_y + 1.2 + 4 * $step + 0.15 + 0.21 + 1.0)}]
     }
-    set width [expr {$right + 1.4}]
+    set width [expr {$right + 1.2}]
 
     # PORTS
     # ib, y, x and z leave on the left edge, out and the code bits of A on
@@ -731,9 +781,9 @@ proc draw {name rows gain} {
     lay::mark z $z_y 0.15
     set ports [dict create ib [dict get $heights ib] y [dict get $heights y] x [dict get $heights x] z $z_y]
     if {$gain} {
-        foreach net {out g0 g1 g2 g3} {
-            lay::mark $net [dict get $below $net] [expr {$width - 0.15}]
-            dict set ports $net [dict get $below $net]
+        dict for {net y} $ports_right {
+            lay::mark $net $y [expr {$width - 0.15}]
+            dict set ports $net $y
         }
     }
     lay::finish $riser_x
@@ -757,18 +807,18 @@ proc draw {name rows gain} {
     lay::spine_tie [expr {$bias_p_y + 3.965}] [expr {$bias_p_y + 4.265}] 2.0 [expr {$width - 2.0}] $width
     set first_p [lsearch -index 0 $row_y p]
     set well_y [expr {[lindex $row_y $first_p 1] - 1.035}]
-    lay::rect nwell 1.2 $well_y [expr {$width - 1.2}] [expr {$bias_p_y + 5.035}]
+    lay::rect nwell 1.2 $well_y [expr {$width - 1.2}] $height
 
     # RAILS
     set split [expr {$well_y - 1.0}]
     lay::rect metal2 0 0 $width 0.6
-    lay::rect metal2 0 [expr {$height - 1.0}] $width $height
-    foreach x [list 0.2 [expr {$width - 1.2}]] {
+    lay::rect metal2 0 [expr {$height - 0.6}] $width $height
+    foreach x [list 0.2 [expr {$width - 1.0}]] {
         lay::rect metal2 $x 0 [expr {$x + 1.0}] $split
         lay::rect metal2 $x [expr {$well_y + 0.5}] [expr {$x + 1.0}] $height
     }
     lay::pin vss metal2 2.0 0.1 4.0 0.5
-    lay::pin vdd metal2 2.0 [expr {$height - 0.8}] 4.0 [expr {$height - 0.2}]
+    lay::pin vdd metal2 2.0 [expr {$height - 0.5}] 4.0 [expr {$height - 0.1}]
 
     puts [format "%s: %.2f by %.2f um" $name $width $height]
     dict set ::lay::target width $width
@@ -849,26 +899,25 @@ proc draw {a b} {
     set bottom [expr {-[dict get $b height]}]
     set ports_a [dict get $a ports]
     set ports_b [dict get $b ports]
-    set edge -2.4
 
     # LOOP NODES
-    # n joins A.x and B.z, m joins A.z and B.y, each on one Metal4 riser left
-    # of the conveyors.
-    foreach {net x upper lower} [list n -0.8 [dict get $ports_a x] [dict get $ports_b z] \
-                                      m -1.4 [dict get $ports_a z] [dict get $ports_b y]] {
+    # n joins A.x and B.z, m joins A.z and B.y, each on one Metal4 riser over
+    # the conveyors' left spines, where their port tracks begin.
+    foreach {net x upper lower} [list n 0.5 [dict get $ports_a x] [dict get $ports_b z] \
+                                      m 1.1 [dict get $ports_a z] [dict get $ports_b y]] {
         set lower [expr {-$lower}]
-        lay::track $upper $edge 0.5
-        lay::track $lower [expr {$x - 0.15}] 0.5
+        lay::track $upper 0 [expr {$x + 0.15}]
+        lay::track $lower 0 [expr {$x + 0.15}]
         lay::riser $x [list $upper $lower]
-        lay::pin $net metal3 [expr {$edge + 0.1}] [expr {$upper - 0.1}] [expr {$edge + 0.9}] [expr {$upper + 0.1}]
+        lay::pin $net metal3 0.05 [expr {$upper - 0.1}] 0.45 [expr {$upper + 0.1}]
     }
 
     # BIAS AND GROUND INPUTS
     set inputs [list iba [dict get $ports_a ib] vagq [dict get $ports_a y] \
         ibb [expr {-[dict get $ports_b ib]}] vag [expr {-[dict get $ports_b x]}]]
     foreach {net y} $inputs {
-        lay::track $y $edge 0.5
-        lay::pin $net metal3 [expr {$edge + 0.1}] [expr {$y - 0.1}] [expr {$edge + 0.9}] [expr {$y + 0.1}]
+        lay::track $y 0 0.9
+        lay::pin $net metal3 0.05 [expr {$y - 0.1}] 0.85 [expr {$y + 0.1}]
     }
 
     # OUTPUT AND CODE
@@ -880,13 +929,19 @@ proc draw {a b} {
     }
 
     # VDD RETURN
-    # A's top rail and B's bottom rail meet only on this Metal2 column.
-    lay::rect metal2 [expr {$width + 0.5}] $bottom [expr {$width + 1.5}] $top
-    lay::rect metal2 [dict get $b width] $bottom [expr {$width + 1.5}] [expr {$bottom + 1.0}]
-    lay::rect metal2 $width [expr {$top - 1.0}] [expr {$width + 1.5}] $top
-    lay::pin vdd metal2 [expr {$width + 0.6}] [expr {$top - 0.9}] [expr {$width + 1.4}] [expr {$top - 0.1}]
+    # A's top rail and B's bottom rail meet only on this Metal5 column over
+    # the right spines. Nothing else in the core uses Metal5.
+    set x [expr {$width - 0.5}]
+    lay::rect metal5 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
+    foreach y [list [expr {$top - 0.3}] [expr {$bottom + 0.3}]] {
+        foreach layer {via2 via3 via4} {lay::via $layer $x $y}
+        lay::rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        lay::rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+    lay::rect metal2 6.0 [expr {$top - 0.5}] 8.0 [expr {$top - 0.1}]
+    lay::pin vdd metal2 6.0 [expr {$top - 0.5}] 8.0 [expr {$top - 0.1}]
     lay::pin vss metal2 2.0 -0.5 4.0 0.5
-    puts [format "core: %.2f by %.2f um" [expr {$width + 1.5 - $edge}] [expr {$top - $bottom}]]
+    puts [format "core: %.2f by %.2f um" $width [expr {$top - $bottom}]]
 }
 
 }

@@ -77,7 +77,10 @@ def core(root, drawing):
 
 # MEASURE
 def test_centred_copies_sit_on_their_mirror():
-    assert centroid.measure(centred().top) == pytest.approx(dict.fromkeys(centroid.PAIRS, 0.0), abs=1e-9)
+    drawing = centred()
+    offsets = centroid.measure(drawing.top)
+    del offsets["aspect"]
+    assert offsets == pytest.approx(dict.fromkeys(centroid.PAIRS, 0.0), abs=1e-9)
 
 
 def test_offset_is_the_distance_of_the_centroids():
@@ -92,7 +95,8 @@ def test_only_gates_under_a_marker_count():
     drawing = centred()
     drawing.box(centroid.ACTIV, 40, 0, 50, 0.3)
     drawing.box(centroid.GATPOLY, 42, -0.2, 47, 0.5)
-    assert max(centroid.measure(drawing.top).values()) == pytest.approx(0.0, abs=1e-9)
+    offsets = centroid.measure(drawing.top)
+    assert max(offsets[name] for name in centroid.PAIRS) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_markers_are_read_through_the_hierarchy():
@@ -104,6 +108,20 @@ def test_markers_are_read_through_the_hierarchy():
     drawing.top.insert(db.DCellInstArray(parent.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, 20))))
     # Copies at y = 6 and 20 against mirrors at y = 6.
     assert centroid.measure(drawing.top)["copy_p_offset_um"] == pytest.approx(7.0)
+
+
+# ASPECT
+@pytest.mark.parametrize("width, height", [(300, 100), (100, 300)])
+def test_aspect_is_long_side_over_short_side(width, height):
+    drawing = centred()
+    drawing.box(centroid.ACTIV, -width / 2, -height / 2, width / 2, height / 2)
+    assert centroid.measure(drawing.top)["aspect"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_aspect_of_an_empty_cell_is_refused():
+    drawing = Drawing()
+    with pytest.raises(LayoutError):
+        centroid.aspect(drawing.top)
 
 
 @pytest.mark.parametrize("case", ["missing role", "marker without gate"])
@@ -127,12 +145,22 @@ def test_bench_passes_a_centred_layout(tmp_path):
     assert all(found[name] <= limit for name, limit in limits().items())
 
 
+@pytest.mark.parametrize("width, height", [(300, 100), (100, 300)])
+def test_bench_prints_the_aspect(tmp_path, width, height):
+    drawing = centred()
+    drawing.box(centroid.ACTIV, -width / 2, -height / 2, width / 2, height / 2)
+    core(tmp_path, drawing)
+    code, stdout, stderr = bench(tmp_path)
+    assert code == 0, stderr
+    assert figures(stdout)["aspect"] == pytest.approx(3.0, abs=1e-6)
+
+
 def test_bench_fails_an_off_centre_layout(tmp_path):
     core(tmp_path, centred(shift=3.0))
     code, stdout, stderr = bench(tmp_path)
     assert code == 0, stderr
     found = figures(stdout)
-    assert all(found[name] > limit for name, limit in limits().items())
+    assert all(found[name] > limits()[name] for name in centroid.PAIRS)
 
 
 def test_bench_fails_without_the_core(tmp_path):

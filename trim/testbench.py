@@ -184,7 +184,7 @@ NODESET = ".nodeset v(xdut.vag)={10/23*vdd} v(xdut.vagq)={10/23*vdd} v(xdut.m)={
 FALLBACK = "Transient op started"
 VAG_ALIVE = (0.40, 0.47)   # of vdd
 VAGQ_ALIVE = 0.02          # V from vag
-SUPPLY_ALIVE = 5e-6        # A, drawn from vdd
+SUPPLY_ALIVE = 2.5e-6      # A from vdd, under the 4.1 uA of a live point at Rx code 0 and slow_cold
 WARM_RAMP = 10e-6          # s, vdd ramp of the warm start
 WARM_IREF_DELAY = 50e-6    # s
 WARM_STOP = 1e-3           # s, past the slowest start-up at the corners

@@ -84,7 +84,7 @@ cell.name_wire("mb4_mid", LOOP, P1 + 50, "right")
 cell.mos("nmos", "M1", ["gn", "gn", "y", "vss"], LOOP, L1, gate="right", bulk="label",
          note="Rx 169k at 0.35 uA: wider grows C1 and C2, narrower closes the Y window", w="1.2u", l="10u")
 cell.mos("pmos", "M2", ["gp", "gp", "y", "y"], LOOP, L2, gate="right",
-         note="well on source; 4.7 times M1 splits the N-P imbalance between -20 and 70 C", w="5.6u", l="10u")
+         note="well on source; 4.6 times M1 splits the N-P imbalance between -20 and 70 C", w="5.5u", l="10u")
 cell.wire("gn", (LOOP, P2 + 30), (LOOP, L1 - 30))
 cell.wire("gn", (LOOP, L1 - 60), (LOOP + 60, L1 - 60), (LOOP + 60, L1))
 cell.wire("gn", (LOOP + 40, L1), (FOLLOW - 40, L1))
@@ -107,7 +107,7 @@ cell.name_wire("mb1_mid", LOOP, N1 + 50, "left")
 cell.mos("nmos", "M3", ["mp", "gn", "x", "vss"], FOLLOW, L1, bulk="label",
          note="equal to M1, so Iq = Ib", w="1.2u", l="10u")
 cell.mos("pmos", "M4", ["mn", "gp", "x", "x"], FOLLOW, L2,
-         note="equal to M2, well on source", w="5.6u", l="10u")
+         note="equal to M2, well on source", w="5.5u", l="10u")
 cell.wire("x", (FOLLOW, L1 + 30), (FOLLOW, L2 - 30))
 cell.wire("x", (FOLLOW, (L1 + L2) // 2), (RIGHT, (L1 + L2) // 2))
 cell.port("x", RIGHT, (L1 + L2) // 2, "right")
