@@ -11,11 +11,19 @@ BUDGET_UM2 = 65000
 
 # LAYOUT FACTORS
 # An undrawn block is its gate, resistor and capacitor area times these. The MOS factor is near that of the
-# drawn core (its bounding box over its gate area). The MIM factor takes a 63.8 um unit to a 65.2 um pitch
-# (0.6 um MIM space, 0.6 um Metal5 enclosure each side, Metal5 space) with a margin for the plate straps.
+# drawn core (its bounding box over its gate area). A MOS capacitor (drain, source and bulk on one net) is one
+# plate of long fingers with contacts between them, about 1.3 times its gate. The MIM factor takes a 63.8 um
+# unit to a 65.2 um pitch (0.6 um MIM space and 0.6 um Metal5 enclosure each side); the units are joined on
+# Metal5 and TopMetal1 over the array.
 MOS_FACTOR = 3.0
+MOSCAP_FACTOR = 1.3
 RESISTOR_FACTOR = 2.0
-MIM_FACTOR = 1.1
+MIM_FACTOR = 1.05
+
+# FLOORPLAN
+# The bias distributor and both DACs are static and wired on Metal1 to Metal4, so they sit under the MIM
+# array, whose Metal5 plates are on vss. The core keeps Metal5 for its vdd return and sits beside it.
+UNDER_MIM = ("bias_dist", "rx_dac", "ofs_dac")
 
 SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 DEVICE = re.compile(r"^x\S+\s.*?\b(sg13_hv_nmos|sg13_hv_pmos|rppd|rhigh|cap_cmim)\b(.*)$", re.IGNORECASE)
@@ -34,7 +42,7 @@ def number(text):
 
 def areas(lines):
     """Gate, resistor and MIM area (um²) of the device lines of one subcircuit; w holds every finger."""
-    found = {"mos": 0.0, "resistor": 0.0, "mim": 0.0}
+    found = {"mos": 0.0, "moscap": 0.0, "resistor": 0.0, "mim": 0.0}
     for line in lines:
         match = DEVICE.match(line.strip())
         if not match:
@@ -46,6 +54,9 @@ def areas(lines):
             raise AreaError(f"no {missing} in {line.strip()!r}") from None
         count = number(values.get("m", "1"))
         kind = {"rppd": "resistor", "rhigh": "resistor", "cap_cmim": "mim"}.get(match[1].lower(), "mos")
+        nodes = line.split()[1:5]
+        if kind == "mos" and nodes[0] == nodes[2] == nodes[3]:
+            kind = "moscap"
         found[kind] += width * length * count * 1e12
     return found
 
@@ -72,17 +83,35 @@ def core_area(path=CORE_REPORT):
     return value
 
 
+def drawn(found):
+    """Estimated layout area (um²) of an undrawn block from its device areas."""
+    return (found["mos"] * MOS_FACTOR + found["moscap"] * MOSCAP_FACTOR + found["resistor"] * RESISTOR_FACTOR
+            + found["mim"] * MIM_FACTOR)
+
+
 def table(cells, top_text, core):
     rows = []
     for cell, name in BLOCKS.items():
         found = areas(subcircuit(cells[cell], cell))
-        total = found["mos"] * MOS_FACTOR + found["resistor"] * RESISTOR_FACTOR + found["mim"] * MIM_FACTOR
-        rows.append((name, found, total, "estimated"))
-    rows.append(("core, drawn", None, core, "sign-off of signoff/core.toml"))
+        rows.append((cell, name, found, drawn(found), "estimated"))
+    rows.append(("core", "core, drawn", None, core, "sign-off of signoff/core.toml"))
     passives = areas(subcircuit(top_text, "medtrimfilter"))
-    rows.append(("C1, C2 and the lead resistor", passives, passives["mim"] * MIM_FACTOR + passives["resistor"] * RESISTOR_FACTOR,
-                 "estimated"))
+    mim = dict(passives, resistor=0.0)
+    resistor = dict(passives, mim=0.0)
+    rows.append(("mim", "C1 and C2", mim, drawn(mim), "estimated"))
+    rows.append(("lead", "lead resistor", resistor, drawn(resistor), "estimated"))
     return rows
+
+
+def macro(rows):
+    """Area of the blocks side by side, and of the floorplan with the UNDER_MIM blocks under the MIM array.
+
+    A block's own MIM cannot lie under the array and stays beside it.
+    """
+    side_by_side = sum(row[3] for row in rows)
+    under = sum(drawn(dict(row[2], mim=0.0)) for row in rows if row[0] in UNDER_MIM)
+    mim = sum(row[3] for row in rows if row[0] == "mim")
+    return side_by_side, side_by_side - under - mim + max(under, mim)
 
 
 def main():
@@ -92,12 +121,13 @@ def main():
     except (OSError, AreaError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
-    print(f"{'block':32s} {'gate':>8s} {'resistor':>8s} {'MIM':>8s} {'area':>9s}  source")
-    for name, found, total, source in rows:
-        parts = [f"{found[kind]:8.0f}" if found else f"{'':8s}" for kind in ("mos", "resistor", "mim")]
+    print(f"{'block':32s} {'gate':>8s} {'MOS cap':>8s} {'resistor':>8s} {'MIM':>8s} {'area':>9s}  source")
+    for _, name, found, total, source in rows:
+        parts = [f"{found[kind]:8.0f}" if found else f"{'':8s}" for kind in ("mos", "moscap", "resistor", "mim")]
         print(f"{name:32s} {' '.join(parts)} {total:9.0f}  {source}")
-    whole = sum(total for _, _, total, _ in rows)
-    print(f"{'whole macro':32s} {'':26s} {whole:9.0f}  budget {BUDGET_UM2} um²")
+    side_by_side, stacked = macro(rows)
+    print(f"{'blocks side by side':32s} {'':35s} {side_by_side:9.0f}")
+    print(f"{'whole macro, blocks under MIM':32s} {'':35s} {stacked:9.0f}  budget {BUDGET_UM2} um²")
     return 0
 
 

@@ -15,7 +15,9 @@ CELLS = ["cccii", "gain_mirror", "z_copy", "rx_dac", "ofs_dac", "bias_dist"]
 TOP = ROOT / "netlist/medtrimfilter.spice"
 CORE = ROOT / "netlist/core.spice"
 BLOCKS = {"xa": "conveyor A", "xb": "conveyor B", "xz": "second Z copy of B", "xg": "gain copy",
-          "xbias": "bias distributor and vag driver", "xrx": "Rx DAC", "xofs": "offset DAC"}
+          "xbias": "bias distributor", "xvag": "vag driver", "xrx": "Rx DAC", "xofs": "offset DAC"}
+BIAS = ROOT / "build/bias_dist.spice"
+VAG_DRIVER = "xmv"  # device names of the vag amplifier and follower inside bias_dist
 
 # The DACs sink their reference and output currents from the bias distributor's mirrors, so the current on
 # these nets is moved from the distributor's row to the DAC's.
@@ -36,6 +38,7 @@ def split_top():
     """The top level flattened to its blocks, each block's vdd pin on a net of its own (vdd_<instance>)."""
     top_ports, top_lines = body(TOP, "medtrimfilter")
     core_ports, core_lines = body(CORE, "core")
+    bias_ports, bias_lines = body(BIAS, "bias_dist")
     outer = ["vdd", "0", "ref", "in", "out", *(f"{pin}_pin" for pin in
              ["r0", "r1", "r2", "r3", "r4", "r5", "g0", "g1", "g2", "g3", "s0", "s1", "s2", "s3", "s4", "s5"])]
     if len(top_ports) != len(outer):
@@ -59,6 +62,18 @@ def split_top():
             core_map = {port: net(word, top_map, "t_") for port, word in zip(core_ports, words[1:-1])}
             for inner in core_lines:
                 lines.append(block_line(inner, core_map, "c_", supplies))
+        elif words[-1] == "bias_dist" and words[0].lower() == "xbias":
+            # The vag driver's devices draw from a supply of their own.
+            bias_map = {port: net(word, top_map, "t_") for port, word in zip(bias_ports, words[1:-1])}
+            for block in ("xbias", "xvag"):
+                supplies.append((block, f"vdd_{block}"))
+            for inner in bias_lines:
+                block = "xvag" if inner[0].lower().startswith(VAG_DRIVER) else "xbias"
+                model = next((index for index, word in enumerate(inner) if "=" in word), len(inner)) - 1
+                if model < 2:
+                    raise SimulationError(f"bias_dist line {' '.join(inner)!r} has no nodes")
+                nodes = [f"vdd_{block}" if word == "vdd" else net(word, bias_map, "b_") for word in inner[1:model]]
+                lines.append(" ".join([inner[0], *nodes, *inner[model:]]))
         elif words[0].lower() in BLOCKS:
             lines.append(block_line(words, top_map, "t_", supplies))
         else:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build/crossings"
-BENCHES = ["trim", "cccii", "gain_mirror", "rx_dac", "ofs_dac", "bias_dist", "vag_step"]
+BENCHES = ["trim", "thd", "cccii", "gain_mirror", "rx_dac", "ofs_dac", "bias_dist", "vag_step"]
 WORKERS = 8
 
 # The corners of the specification's ranges that the five signoff corners leave out.

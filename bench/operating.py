@@ -12,7 +12,8 @@ from trim.testbench import Codes, Setup, SimulationError, check_operating_point,
 CODES = (Codes(0, 8, 0), Codes(63, 8, 0))
 SLOPE_SWEEP = 0.5e-6  # A either way, for Rx of conveyor B
 ROOM_CAP = 0.30       # V, swing of m either way at the sweep's ends
-POINTS = 45           # a side
+POINTS = 90           # a side
+PARTS = 6             # runs a side
 N_LIMIT = 5e-3        # V, node n off its rest value
 
 
@@ -22,7 +23,8 @@ def window(setup, codes):
     vdd, vag = point["v(vdd)"][0].real, point["v(xdut.vag)"][0].real
 
     # At DC node m carries no current, so A's X current is zero and n rests at vagq. The input current
-    # then flows through B's Z and X, and m moves by Rx_B times it. Where B's Y window ends, B can no
+    # then flows through B's Z, whose ratio kB = 2 leaves half of it in B's X, and m moves by Rx_B/kB
+    # times it. Where B's Y window ends, B can no
     # longer take the current and n leaves its rest value.
     # Past the window's edge the DC points need gmin stepping or worse, and some fall back to a transient
     # op, so the sweep is sized from Rx_B to end at a swing of 300 mV either way, 100 mV past the row.
@@ -34,16 +36,29 @@ def window(setup, codes):
     if not 10e3 < rx < 1e6:
         raise MeasureError(f"{name}: node m moves {rx:.4g} Ohm times the input current, no conveyor's Rx")
 
-    # Each side is swept from 0 outward, because ngspice finds no operating point at the far end.
-    halves = []
+    # Each side is swept from 0 outward, because ngspice finds no operating point at the far end. Past the
+    # edge m runs to a rail and the next points need the transient-op fallback, so a side is swept in
+    # parts and stops after the part in which n leaves its rest value.
+    sides = []
     for side, sign in (("low", -1), ("high", 1)):
-        name = f"window_{side}_{codes.tag}"
         end = sign * ROOM_CAP / rx
-        analysis = f".save v(in) v(xdut.m)\n.dc Iin1 0 {end:.6g} {end / POINTS:.6g}"
-        halves.append(plot(simulate(setup, name, deck(setup, codes, analysis, title="Y window at DC")), "dc", name))
-    current = np.concatenate((halves[0].scale.real[:0:-1], halves[1].scale.real))
-    node_n = np.concatenate((halves[0]["v(in)"].real[:0:-1], halves[1]["v(in)"].real))
-    node_m = np.concatenate((halves[0]["v(xdut.m)"].real[:0:-1], halves[1]["v(xdut.m)"].real))
+        sweep, node_n, node_m = [], [], []
+        for part in range(PARTS):
+            name = f"window_{side}{part}_{codes.tag}"
+            start, stop = end * part / PARTS, end * (part + 1) / PARTS
+            analysis = f".save v(in) v(xdut.m)\n.dc Iin1 {start:.6g} {stop:.6g} {end / POINTS:.6g}"
+            found = plot(simulate(setup, name, deck(setup, codes, analysis, title="Y window at DC")), "dc", name)
+            first = 0 if part == 0 else 1
+            sweep.extend(found.scale.real[first:])
+            node_n.extend(found["v(in)"].real[first:])
+            node_m.extend(found["v(xdut.m)"].real[first:])
+            if np.max(np.abs(np.asarray(node_n) - node_n[0])) > N_LIMIT:
+                break
+        sides.append((np.asarray(sweep), np.asarray(node_n), np.asarray(node_m)))
+    (low_sweep, low_n, low_m), (high_sweep, high_n, high_m) = sides
+    current = np.concatenate((low_sweep[:0:-1], high_sweep))
+    node_n = np.concatenate((low_n[:0:-1], high_n))
+    node_m = np.concatenate((low_m[:0:-1], high_m))
     edges = window_edges(current, node_n, node_m, N_LIMIT, ends=True)
     low, high = min(edges), max(edges)
     if not low < vag < high:

@@ -147,20 +147,21 @@ THD at fast_cold against the symmetry row
    from -20 to 70 C, or more Ib at fast_cold, which the 55 pF budget does not give.
 
 Y room above vag at the top Rx code at 3.0 V
-   At Rx code 63 (Ib near 0.69 uA) node m reaches only 174 mV above vag at slow_cold and 170 mV at
-   slow_hot before conveyor B stops taking the input, against the 200 mV of cccii_y_room_high (bench
-   operating, schematic core, 2026-12-25). The narrow NMOS loop device that gives Rx near 170 kOhm at
-   0.35 uA needs 1.39 V of Vgs at 0.69 uA and -20 C, and gn then leaves the MB4 pair 89 mV, so the pair
-   is in triode. Two further tries were run on the same bench:
+   At Rx code 63 (Ib near 0.69 uA) node m reached only 188 mV above vag at slow_cold and 184 mV at
+   slow_hot before conveyor B stopped taking the input, against the 200 mV of cccii_y_room_high (bench
+   operating, extracted core, 2026-12-25). The narrow NMOS loop device that gives Rx near 170 kOhm at
+   0.35 uA needs 1.39 V of Vgs at 0.69 uA and -20 C, and gn then left the series MB4 pair (an effective
+   48u/12u) 89 mV, so the pair was in triode. MB3 and MB4 are now two 48u/6u halves in parallel, the same
+   gate area at half the Vdsat, which gives 207 and 205 mV (bench operating, schematic core, 2026-12-25).
+   Fifteen fixed Rx DAC units in place of twenty gave 219 and 216 mV as well, but move the nominal code
+   and the trim law, so they were not kept.
 
-   * MB3 and MB4 as parallel pairs from vdd (Vdsat of one 6u device in place of a 12u stack): 186 and
-     178 mV, and the offset copy loses its long channel.
-   * The same with 15 fixed units in the Rx DAC in place of 20 (0.65 uA at the top code): 176 and
-     212 mV, because at code 0 the class-AB range of B then limits the window to 247 mV at slow_cold.
-
-   The window is bounded by the loop's headroom at the top code and by the class-AB range at code 0, and
-   the 55 pF budget sets the Rx that fixes both. The series pairs and 20 fixed units are kept, and the row
-   stays open with 170 mV as its best figure.
+Y window read between sparse points
+   The operating bench swept 45 points a side and read the window's edge between two of them. Past the
+   edge B leaves its class-AB range and m leaps by 160 mV in one step, so the reading fell short by up to
+   14 mV (174 mV in place of 188 mV at slow_cold). At tt on the extracted core the sweep also ran on to
+   where m sits at a rail and ngspice needed its transient-op fallback, which the bench refuses. The bench
+   now takes 90 points a side in six runs and stops a side after the run in which n leaves its rest value.
 
 Trim DACs
 ---------

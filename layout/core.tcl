@@ -2,7 +2,7 @@
 # Finger counts of each device group, as in build/cccii.spice, build/z_copy.spice and
 # build/gain_mirror.spice. The bias pairs take any even count.
 set bias_n_fingers 4    ;# each of MB0A/B, MB1A/B, MB2A/B, fingers of 6u/6u
-set bias_p_fingers 8    ;# each of MB3A/B, MB4A/B, fingers of 6u/6u
+set bias_p_fingers 8    ;# half of MB3 and of MB4, which are 16 fingers of 6u/6u each
 set mirror_fingers 20   ;# each of M5, M7, M6A/B, M8A/B, fingers of 0.3u/5u
 set copy_fingers 20     ;# z_copy MP, MNA and MNB
 set fixed_fingers 17    ;# gain copy MPF, MNFA and MNFB
@@ -221,6 +221,18 @@ proc bias_nets {rail pairs count} {
     return $nets
 }
 
+# Parallel halves take the same four-finger units, rail-drain-rail-drain.
+proc parallel_nets {rail drains count} {
+    set nets [list $rail]
+    for {set k 0} {$k < $count} {incr k} {
+        foreach drain [expr {$k % 2 ? [lreverse $drains] : $drains}] {
+            lappend nets $rail $drain $rail $drain
+        }
+    }
+    lappend nets $rail $rail
+    return $nets
+}
+
 # One bias row from x = 2.0 with its tie; returns the right end of the row.
 proc bias_row {type yc fingers heights} {
     variable bias_pitch
@@ -239,8 +251,7 @@ proc bias_row {type yc fingers heights} {
         bias_gates $x0 $nf [list [expr {$yc + 3.045}] [expr {$yc + 3.205}]] [expr {$yc + 2.8}] 1 \
             ibl [dict get $heights ibl]
     } else {
-        set pairs {{mb3_mid pb} {mb4_mid gn}}
-        set nets [bias_nets vdd $pairs [expr {$fingers / 2}]]
+        set nets [parallel_nets vdd {pb gn} [expr {$fingers / 2}]]
         set nf [expr {[llength $nets] - 1}]
         device sg13_hv_pmos bias_p_$nf [list w 6 l 6 nf $nf conn_gates 0 viagate 0 topc 0 botc 1]
         load [dict get $::lay::target cell] -silent
@@ -684,8 +695,7 @@ proc draw {name rows gain} {
 
     # PMOS BIAS ROW
     set bias_p_y [expr {max($yc - 0.9 + $step * ($previous_count - 1) + 3.9, $yc + 5.2)}]
-    set p_heights [dict create mb3_mid [expr {$bias_p_y - 1.2}] mb4_mid [expr {$bias_p_y - 0.4}] \
-        pb [expr {$bias_p_y + 0.4}] gn [expr {$bias_p_y + 1.2}]]
+    set p_heights [dict create pb [expr {$bias_p_y + 0.4}] gn [expr {$bias_p_y + 1.2}]]
     set bias_p_end [lay::bias_row p $bias_p_y $bias_p_fingers $p_heights]
     set height [expr {$bias_p_y + 4.955}]  ;# well 0.62 um over the top tie (NW.e1)
     set right [expr {max($loop_end, $rows_end + 1.5, $bias_p_end)}]

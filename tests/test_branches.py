@@ -14,7 +14,12 @@ from trim.testbench import SimulationError  # noqa: E402
 def test_every_block_gets_its_own_supply_and_the_dac_nets_a_sense():
     lines, supplies, senses = branches.split_top()
     assert sorted(name for name, _ in supplies) == sorted(branches.BLOCKS)
-    assert all(sum(line.split()[1] == supply for line in lines) == 1 for _, supply in supplies)
+    instances = [supply for name, supply in supplies if name not in ("xbias", "xvag")]
+    assert all(sum(line.split()[1] == supply for line in lines) == 1 for supply in instances)
+    vag = [line.split()[0] for line in lines if "vdd_xvag" in line.split()]
+    bias = [line.split()[0] for line in lines if "vdd_xbias" in line.split()]
+    assert sorted(vag) == ["XMV2", "XMV3", "XMV5"]
+    assert bias and not any(name.startswith("XMV") for name in bias)
     assert sorted(sense for _, sense in senses) == ["vsense_xofs_iref_ofs", "vsense_xrx_ibdac", "vsense_xrx_iref_rx"]
     rx = next(line for line in lines if line.lower().startswith("xrx "))
     assert "s_xrx_ibdac" in rx.split() and "t_ibdac" not in rx.split()
@@ -33,5 +38,13 @@ def test_dac_without_its_net_fails(tmp_path, monkeypatch):
     top = tmp_path / "top.spice"
     top.write_text(branches.TOP.read_text().replace("xrx vdd vss iref_rx ibdac", "xrx vdd vss iref_rx other"))
     monkeypatch.setattr(branches, "TOP", top)
+    with pytest.raises(SimulationError):
+        branches.split_top()
+
+
+def test_bias_line_without_nodes_fails(tmp_path, monkeypatch):
+    bias = tmp_path / "bias_dist.spice"
+    bias.write_text(branches.BIAS.read_text().replace("XCC drive vss cap_cmim", "XCC cap_cmim"))
+    monkeypatch.setattr(branches, "BIAS", bias)
     with pytest.raises(SimulationError):
         branches.split_top()

@@ -373,7 +373,7 @@ def test_header_without_a_temperature_fails():
 
 def test_passives_come_from_the_top_level():
     text = passive_devices(ROOT / "netlist/medtrimfilter.spice")
-    assert text.count("cap_cmim") == 10 and text.count("rppd") == 1
+    assert text.count("cap_cmim") == 9 and text.count("rppd") == 1
     assert text.startswith(".subckt passives iin mc m vss")
 
 

@@ -123,8 +123,8 @@ def test_a_label_in_place_of_a_wire_is_found(tmp_path):
 def test_a_wire_end_off_its_pin_is_found(tmp_path):
     sheet = ROOT / "xschem/gain_mirror.sch"
     text = sheet.read_text()
-    moved = re.sub(r"(?m)^N 1460 170 1460 210 ", "N 1460 170 1460 200 ", text, count=1)
-    assert moved != text, "the drain wire of MP0 is no longer where this test expects it"
+    moved = re.sub(r"(?m)^N 1460 190 1460 210 ", "N 1460 190 1460 200 ", text, count=1)
+    assert moved != text, "the dp0 wire to SP0 is no longer where this test expects it"
     broken = tmp_path / "gain_mirror.sch"
     broken.write_text(moved)
     assert schematic.loose_pins(broken) == ["SP0.s at (1460, 210)"]

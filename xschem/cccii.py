@@ -24,9 +24,10 @@ for column in (BIAS, COPY, LOOP, FOLLOW, OUT):
     cell.wire("vss", (column, N2 + 30), (column, VSS))
 
 # BIAS MIRRORS
-# Each Ib device is a series pair, an effective L of 12u, because conveyor B's Y current (source minus sink)
-# reaches the output offset one to one. At 0.35 uA the pairs keep Vdsat near 0.1 V with a third of the
-# gate area of the 0.5 uA design.
+# Each NMOS Ib device is a series pair, an effective L of 12u, because conveyor B's Y current (source minus
+# sink) reaches the output offset one to one. The PMOS Ib devices MB3 and MB4 are 96u/6u, the gate area of
+# a 48u/12u pair at half its Vdsat: as a stack MB4 was in triode at the top Rx code at 3.0 V (gn 89 mV under
+# vdd at slow_cold), and the Y window above vag fell to 184 mV.
 # Without the cascode MB2 ran 2 V above MB0 in drain voltage, and Y took the 1.25% excess of the PMOS copy.
 # Its gate sits one diode above MB0 and not on Y: with the gate on Y the conveyor latched with Y low and
 # sinking Ib, because Y of A is fed through the megohms of the quiet tap.
@@ -50,17 +51,12 @@ for row in (N1, N2):
 cell.wire("mb0_mid", (BIAS, N1 + 30), (BIAS, N2 - 30))
 cell.name_wire("mb0_mid", BIAS, N1 + 50, "left")
 
-cell.mos("pmos", "MB3A", ["mb3_mid", "pb", "vdd", "vdd"], COPY, P1, gate="right",
-         note="PMOS Ib diode, 8 fingers of 6u", w="48u", l="6u", ng="8")
-cell.mos("pmos", "MB3B", ["pb", "pb", "mb3_mid", "vdd"], COPY, P2, gate="right", bulk="label",
-         note="upper half of the pair", w="48u", l="6u", ng="8")
-cell.wire("mb3_mid", (COPY, P1 + 30), (COPY, P2 - 30))
-cell.name_wire("mb3_mid", COPY, P1 + 50, "left")
-cell.wire("pb", (COPY, P2 + 30), (COPY, CASC - 30))
-cell.wire("pb", (COPY, P2 + 60), (COPY + 100, P2 + 60), (COPY + 100, P2), (COPY + 100, P1))
+cell.mos("pmos", "MB3", ["pb", "pb", "vdd", "vdd"], COPY, P1, gate="right",
+         note="PMOS Ib diode, 16 fingers of 6u", w="96u", l="6u", ng="16")
+cell.wire("pb", (COPY, P1 + 30), (COPY, CASC - 30))
+cell.wire("pb", (COPY, P2 + 60), (COPY + 100, P2 + 60), (COPY + 100, P1))
 cell.name_wire("pb", COPY + 100, P2 + 60, "right")
-for row in (P1, P2):
-    cell.wire("pb", (COPY + 40, row), (LOOP - 40, row))
+cell.wire("pb", (COPY + 40, P1), (LOOP - 40, P1))
 
 cell.mos("nmos", "MB2C", ["pb", "ib", "mb2_casc", "vss"], COPY, CASC, bulk="label",
          note="cascode: MB2 drain at MB0's", w="2u", l="2u")
@@ -74,18 +70,14 @@ cell.wire("mb2_mid", (COPY, N1 + 30), (COPY, N2 - 30))
 cell.name_wire("mb2_mid", COPY, N1 + 50, "left")
 
 # TRANSLINEAR LOOP
-cell.mos("pmos", "MB4A", ["mb4_mid", "pb", "vdd", "vdd"], LOOP, P1,
-         note="plain Ib source, no cascode: drives a 1/gm node", w="48u", l="6u", ng="8")
-cell.mos("pmos", "MB4B", ["gn", "pb", "mb4_mid", "vdd"], LOOP, P2, bulk="label",
-         note="upper half of the pair", w="48u", l="6u", ng="8")
-cell.wire("mb4_mid", (LOOP, P1 + 30), (LOOP, P2 - 30))
-cell.name_wire("mb4_mid", LOOP, P1 + 50, "right")
+cell.mos("pmos", "MB4", ["gn", "pb", "vdd", "vdd"], LOOP, P1,
+         note="plain Ib source, no cascode: drives a 1/gm node", w="96u", l="6u", ng="16")
 
 cell.mos("nmos", "M1", ["gn", "gn", "y", "vss"], LOOP, L1, gate="right", bulk="label",
          note="Rx 169k at 0.35 uA: wider grows C1 and C2, narrower closes the Y window", w="1.2u", l="10u")
 cell.mos("pmos", "M2", ["gp", "gp", "y", "y"], LOOP, L2, gate="right",
          note="well on source; 4.6 times M1 splits the N-P imbalance between -20 and 70 C", w="5.5u", l="10u")
-cell.wire("gn", (LOOP, P2 + 30), (LOOP, L1 - 30))
+cell.wire("gn", (LOOP, P1 + 30), (LOOP, L1 - 30))
 cell.wire("gn", (LOOP, L1 - 60), (LOOP + 60, L1 - 60), (LOOP + 60, L1))
 cell.wire("gn", (LOOP + 40, L1), (FOLLOW - 40, L1))
 cell.name_wire("gn", LOOP + 60, L1 - 60, "right")
