@@ -251,6 +251,13 @@ Model bias deck dead at -20 C
    The model's bias_dist deck runs an op after its DC sweep, and with the low-current vag driver Newton
    found vag at 0.22 vdd at -20 C. A nodeset at the divider tap on vag and vagq finds the live point.
 
+Model bias deck dead at slow_cold again
+   With MB3 and MB4 drawn as single 96u devices, the op ahead of the model's bias_dist AC runs found no
+   Newton solution at slow_cold, and ngspice's transient-op fallback stopped with vag at 0.16 vdd (signoff
+   run, 2026-12-25). More nodesets on the vag amplifier and the conveyors' loop nodes did not help. When
+   the AC runs come out dead, the bench now runs the deck again with every named node set to its value at
+   the middle of the live DC sweep, and the op then converges without the fallback.
+
 DAC reference ratio read with the bench's iref
    The bench's 1 uA iref has 10 MOhm beside it, so 0.92 uA reaches MR0, and a 0.59u sink sized on an
    ideal 1 uA gave 114 nA for iref_rx. The sink is 0.64u (125.3 nA at tt).

@@ -186,8 +186,9 @@ class Bias:
 
 def bias(blocks, tag, temperature, noise_runs=True):
     low, high, step = BIAS_SWEEP
-    folder = blocks.run(tag, "model_bias", {"ib_ref": (low + high) / 2, "ib_low": low, "ib_high": high,
-                                            "ib_step": step, "noise_runs": int(noise_runs)}, temperature=temperature)
+    parameters = {"ib_ref": (low + high) / 2, "ib_low": low, "ib_high": high, "ib_step": step,
+                  "noise_runs": int(noise_runs)}
+    folder = blocks.run(tag, "model_bias", parameters, temperature=temperature)
     sweep = blocks.plot(folder, "bias_dc.raw")
     order = np.argsort(sweep.scale.real)
     sink = sweep.scale.real[order]
@@ -196,7 +197,18 @@ def bias(blocks, tag, temperature, noise_runs=True):
     vdd = blocks_vdd(blocks)
     alive(vector(sweep, "v(vag)").real, vector(sweep, "v(vagq)").real, vdd, f"the bias_dist sweep in {folder}")
     point = blocks.plot(folder, "bias_op.raw")
-    alive(vector(point, "v(vag)").real, vector(point, "v(vagq)").real, vdd, f"the bias_dist AC runs in {folder}")
+    try:
+        alive(vector(point, "v(vag)").real, vector(point, "v(vagq)").real, vdd, f"the bias_dist AC runs in {folder}")
+    except ModelError:
+        # Newton misses the op of the AC runs at some corners, and the transient-op fallback stops short of the
+        # live point. The live sweep's node voltages at the middle of the sweep then seed a second run.
+        folder = blocks.run(tag, "model_bias", parameters, extra=seed_nodes(sweep, sweep.scale.size // 2),
+                            temperature=temperature)
+        sweep = blocks.plot(folder, "bias_dc.raw")
+        order = np.argsort(sweep.scale.real)
+        point = blocks.plot(folder, "bias_op.raw")
+        alive(vector(sweep, "v(vag)").real, vector(sweep, "v(vagq)").real, vdd, f"the bias_dist sweep in {folder}")
+        alive(vector(point, "v(vag)").real, vector(point, "v(vagq)").real, vdd, f"the bias_dist AC runs in {folder}")
     ac = blocks.plot(folder, "bias_ac.raw")
     frequency, impedance = ac.scale.real, vector(ac, "v(vag)")
     quiet = blocks.plot(folder, "bias_acq.raw")
@@ -224,6 +236,18 @@ def bias(blocks, tag, temperature, noise_runs=True):
                 vagq_ohm=float(1 / tap.real), vagq_farad=float(tap.imag / (2 * math.pi * frequency[-1])),
                 vag_follow=float(abs(follow[0])),
                 vag_follow_pole_hz=_lag_pole(follow[-1], frequency[-1], "the vag driver from vagq to vag"), **spectra)
+
+
+def seed_nodes(plot, index):
+    """A .nodeset line with every named node of the plot at the given point; device-internal nodes are left out."""
+    values = []
+    for name in plot.names:
+        match = re.fullmatch(r"v\(([a-z0-9_.]+)\)", name)
+        if match and not match[1].startswith("n."):
+            values.append(f"v({match[1]})={plot[name].real[index]:.6g}")
+    if not values:
+        raise ModelError("no node voltages to seed the bias_dist runs")
+    return ".nodeset " + " ".join(values) + "\n"
 
 
 def alive(vag, vagq, vdd, what):

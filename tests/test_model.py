@@ -461,3 +461,21 @@ def test_record_with_a_missing_or_garbled_run_fails_and_writes_nothing(tmp_path,
     assert match in capsys.readouterr().err
     assert not (tmp_path / "model.rst").exists()
     assert not list(tmp_path.glob("model_*.json"))
+
+
+# SEEDED BIAS RUN
+def test_seed_nodes_takes_named_nodes_at_the_point():
+    from model.blocks import seed_nodes
+    from trim.raw import Plot
+    data = np.array([[1e-6, 1.3, 0.2, 2.5], [2e-6, 1.4, 0.3, 2.6]])
+    plot = Plot("dc", "real", ["i(sweep)", "v(vag)", "v(n.xbias.xcf.nsg13_hv_nmos#bi)", "v(xbias.drive)"], data)
+    assert seed_nodes(plot, 1) == ".nodeset v(vag)=1.4 v(xbias.drive)=2.6\n"
+    assert seed_nodes(plot, 0) == ".nodeset v(vag)=1.3 v(xbias.drive)=2.5\n"
+
+
+def test_seed_nodes_without_node_voltages_fails():
+    from model.blocks import seed_nodes
+    from trim.raw import Plot
+    plot = Plot("dc", "real", ["i(sweep)", "v(n.xbias.xcf.nsg13_hv_nmos#bi)"], np.array([[1e-6, 0.2]]))
+    with pytest.raises(ModelError):
+        seed_nodes(plot, 0)
