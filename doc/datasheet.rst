@@ -10,25 +10,28 @@ Function
 --------
 
 Two second-generation current-controlled conveyors (CCCII) form a gm-C two-integrator loop on cap_cmim,
-C1 = 60 pF at node N and C2 = 15 pF at node M. The X port of each conveyor is a mixed translinear loop, so
-Rx = 1/(n gm_n + gm_p) goes as one over the square root of the loop bias Ib. Conveyor A damps N through its
-Rx and charges C2 from its Z output. Conveyor B turns the voltage at M back into a current into N. With equal
-Rx the filter has
+C1 = 36.6 pF (six 6.1 pF units) at node N and C2 = 18.3 pF (three units) at node M. The X port of each
+conveyor is a mixed translinear loop, so Rx = 1/(n gm_n + gm_p) goes nearly as one over the square root of
+the loop bias Ib. Conveyor A damps N through its Rx and charges C2 from its Z output. Conveyor B turns the
+voltage at M back into a current into N, through its own Z mirrors and a second copy of them, so its Z ratio
+kB is 2. The conveyors are identical and share one DAC current, so with Rx_A = Rx_B = Rx the filter has
 
-- f0 = 1/(2 pi Rx sqrt(C1 C2)),
-- Q = sqrt(C1/C2) = 2, which rests on a count of identical MIM units,
+- f0 = sqrt(kB)/(2 pi Rx sqrt(C1 C2)),
+- Q = sqrt(kB C1/C2) = 2, which rests on a count of identical MIM units and of like fingers,
 - a peak gain of k, the ratio of the output copy of conveyor A's X current.
 
-A 23 kOhm rppd resistor in series with C2 returns the phase lag of the Z mirrors, which would otherwise raise
-Q. The bias distributor takes the 1 uA reference, feeds the Rx DAC (the loop bias of both conveyors) and the
-offset DAC, and holds the analog ground vag with a quieter copy vagq for the Y input of conveyor A.
+Each conveyor carries 0.5 uA peak at full signal with about 95 mV across its Rx, half of its class-AB range
+or less at the lowest Ib that the trim selects. A 20 kOhm rppd resistor in series with C2 returns the phase
+lag of the Z mirrors, which would otherwise raise Q. The bias distributor takes the 1 uA reference, feeds the
+Rx DAC (the loop bias of both conveyors) and the offset DAC, and holds the analog ground vag with a feedback
+buffer and a quieter copy vagq for the Y input of conveyor A.
 
 ::
 
-    iin ──┬────────────── N ──────────────┬── C1 60 pF ── vss
+    iin ──┬────────────── N ──────────────┬── C1 36.6 pF ── vss
           │                               │
-          │        ┌────────┐  X          │   Z  ┌────────┐
-          │  vagq ─┤Y  A   X├─────────────┤  ┌───┤Z  B   Y├── M ── 23k ── C2 15 pF ── vss
+          │        ┌────────┐  X          │  2 Z ┌────────┐
+          │  vagq ─┤Y  A   X├─────────────┤  ┌───┤Z  B   Y├── M ── 20k ── C2 18.3 pF ── vss
           │        │      Z ├── M         └──┘   │      X ├── vag
           │        └───┬────┘                    └────────┘
           │      mp,mn │
@@ -40,7 +43,7 @@ offset DAC, and holds the analog ground vag with a quieter copy vagq for the Y i
 The conveyor and the gain-trim mirror are shown below. In the conveyor the NMOS and PMOS diodes (M1, M2),
 biased by the Ib pairs, drive the followers M3 and M4, which meet at X, and the mirrors M5/M7 and M6/M8 copy
 the follower currents to Z. The gain mirror copies A's X current through A's mirror gate lines mp and mn, with
-a fixed copy of 34 fingers and four switched segments of 1, 2, 4 and 8 fingers.
+a fixed copy of 17 of the mirror's 20 fingers and four switched segments of one half, 1, 2 and 4 fingers.
 
 .. image:: cccii_schematic.png
 
@@ -63,7 +66,7 @@ Pins
      - 1.0 uA reference current into an NMOS diode, not counted in the supply current
    * - iin
      - input
-     - signal current into node N, which sits at vag (0.434 to 0.443 vdd)
+     - signal current into node N, which sits at vag (0.435 to 0.443 vdd)
    * - iout
      - output
      - output current into a next stage held near vdd/2
@@ -72,7 +75,7 @@ Pins
      - Rx code, loop bias Ib = Iu (20 + code)
    * - g3..g0
      - input
-     - gain code, output copy ratio k = (34 + code)/40 of conveyor A's X current
+     - gain code, output copy ratio k = (17 + code/2)/20 of conveyor A's X current
    * - s5, s4..s0
      - input
      - offset code, s5 = 1 sources into iout, s4..s0 the magnitude in steps of 1.95 nA
@@ -94,16 +97,41 @@ Operating conditions
    * - Reference
      - 1.0 uA into iref
    * - Driver
-     - Norton source of at least 3 MOhm, its capacitance within 1 pF of the value at trim
+     - Norton source of at least 5 MOhm, its capacitance within 0.5 pF of the value at trim
    * - Load
      - next stage input, 20 kOhm parallel 2 pF to vdd/2
    * - Signal
      - 0.5 uA peak at most for the THD figure
 
-The benches trim and measure with a 10 MOhm, 1 pF driver. With the codes kept, a 3 MOhm driver lowers the
-gain by 0.24 dB at most and 1 pF more lowers f0 by 0.90% at most (bench ``source``), so the codes must be
-found with the part in its application. A 1.5 MOhm driver lowers the gain by 0.50 dB at tt and is not
-allowed.
+The benches trim and measure with a 10 MOhm, 1 pF driver, and the codes must be found with the part in its
+application. With the codes kept, the source bench changes only the driver (signoff run of commit 111aa6c,
+2026-12-25, five corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver after trim
+     - Change
+     - Row
+     - Margin
+   * - 5 MOhm (29 Rx_A), 1 pF
+     - gain -0.122 to -0.172 dB
+     - 0.25 dB at most
+     - 0.078 dB
+   * - 10 MOhm, 1.5 pF
+     - f0 -0.60 to -0.72%
+     - 1% at most
+     - 0.28%
+   * - 3.5 MOhm (20 Rx_A), 1 pF
+     - gain -0.226 to -0.317 dB
+     - recorded
+     -
+   * - 10 MOhm, 2 pF
+     - f0 -1.18 to -1.42%
+     - recorded
+     -
+
+The driver limit is set at 5 MOhm, because at 20 Rx_A the gain moves by up to 0.317 dB at fast_cold.
 
 Characteristics
 ---------------
@@ -111,9 +139,8 @@ Characteristics
 The corners are tt (27 C, 3.3 V), slow_cold (ss, -20 C, 3.0 V), slow_hot (ss, 70 C, 3.0 V), fast_cold (ff,
 -20 C, 3.6 V) and fast_hot (ff, 70 C, 3.6 V), each with the codes that the tester's procedure finds there. The
 source column says where a figure comes from: extracted (the drawn core as extracted, with the rest of the
-macro from its schematics), schematic, or model. The figures come from the clean-clone CI run of commit
-11a3db6 (2026-12-24), except the model's noise by path, which comes from ``make model`` at commit 7d283ed
-(2026-12-24).
+macro from its schematics), schematic, or model. The figures come from the signoff run of commit 111aa6c
+(2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -127,100 +154,142 @@ macro from its schematics), schematic, or model. The figures come from the clean
      - Limit
      - Source
    * - f0 after trim (kHz)
-     - 50.20
-     - 50.22
-     - 50.10
-     - 50.38
-     - 50.02
+     - 49.69
+     - 49.85
+     - 49.88
+     - 49.62
+     - 49.87
      - 48.5 to 51.5
      - extracted
    * - Q
-     - 1.98
+     - 2.00
+     - 1.84
      - 1.85
-     - 1.86
-     - 2.12
-     - 2.12
+     - 2.16
+     - 2.17
      - 1.7 to 2.3
      - extracted
    * - Gain after trim (dB)
-     - +0.027
-     - +0.083
-     - -0.101
-     - -0.076
-     - -0.046
+     - -0.049
+     - +0.102
+     - -0.084
+     - -0.018
+     - +0.019
      - -0.5 to 0.5
+     - extracted
+   * - THD, 0.5 uA peak at 50 kHz (dB)
+     - -49.1
+     - -53.9
+     - -46.7
+     - -40.1
+     - -44.6
+     - -40 at most
      - extracted
    * - Selectivity, 50 kHz over 10 and 250 kHz (dB)
      - 19.6
-     - 19.1
-     - 19.1
-     - 20.2
-     - 20.2
+     - 19.0
+     - 19.0
+     - 20.3
+     - 20.4
      - 15 at least
      - extracted
    * - Output noise, 1 Hz to 200 kHz (nA rms)
+     - 0.88
+     - 0.99
+     - 1.15
+     - 0.66
      - 0.79
-     - 0.82
-     - 0.93
-     - 0.64
-     - 0.74
      - 2 at most
      - extracted
    * - Ringing decay, 2nd to 7th cycle (dB)
-     - 65.4
-     - 69.7
-     - 69.3
-     - 62.8
-     - 61.4
+     - 63.9
+     - 67.6
+     - 67.9
+     - 60.5
+     - 59.7
      - 20 at least
      - extracted
    * - Start-up to settled vag and iout (us)
-     - 524
-     - 541
-     - 541
-     - 456
-     - 453
+     - 198
+     - 238
+     - 201
+     - 201
+     - 183
      - 1000 at most
      - extracted
    * - Codes found (Rx, gain, offset)
-     - 25, 6, +1
-     - 28, 9, +3
-     - 42, 8, +2
-     - 12, 3, +1
-     - 21, 3, +1
+     - 23, 6, +1
+     - 27, 10, +2
+     - 39, 9, +2
+     - 11, 3, 0
+     - 19, 3, +1
      -
      - extracted
    * - Model f0 against the transistors (%)
-     - 0.099
-     - 0.087
-     - 0.099
+     - 0.085
+     - 0.067
      - 0.066
-     - 0.121
+     - 0.088
+     - 0.088
      - 3 at most
      - model, extracted
    * - f0 drift, -20 to 70 C, codes trimmed at 27 C (%)
-     - 8.37
-     - 8.24
-     - 8.24
-     - 8.51
-     - 8.51
+     - 7.01
+     - 6.95
+     - 6.95
+     - 7.06
+     - 7.06
      - 15 at most (stretch)
      - model
    * - Output noise by path, 1 Hz to 200 kHz (nA rms)
-     - 0.79
-     - 0.80
-     - 0.93
-     - 0.64
+     - 0.87
+     - 0.96
+     - 1.14
+     - 0.63
      - 0.74
      -
      - model
 
-At tt alone, THD at 0.5 uA peak and 50 kHz is -53.3 dB (limit -40 dB) and the supply current is 14.0 uA
-(limit 40 uA), both on the extracted core. The noise is integrated from 1 Hz, which holds the
-specification's band of 1 to 200 kHz and its flicker part, so the figure is an upper bound.
+THD at fast_cold has 0.1 dB of margin. The N-P balance of the translinear loop drifts by about 1.6% from
+-20 to 70 C, and the PMOS loop width that keeps the symmetry row at fast_hot leaves fast_cold at -40.1 dB.
+The noise is integrated from 1 Hz, which holds the specification's band of 1 to 200 kHz and its flicker
+part, so the figure is an upper bound.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The supply current at tt is 6.81 uA on the extracted core (limit 40 uA), iref not counted. By branch, from an
+idle transient with a supply source per block (``make branches``, commit 111aa6c, 2026-12-25, schematic
+cells, codes r22 g9 s+1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current (uA)
+   * - Conveyor A
+     - 1.423
+   * - Conveyor B
+     - 1.408
+   * - Second Z copy of B
+     - 0.351
+   * - Gain copy
+     - 0.385
+   * - vag driver
+     - 1.379
+   * - Bias distributor (references, divider, Ib copies)
+     - 1.174
+   * - Rx DAC
+     - 0.479
+   * - Offset DAC
+     - 0.129
+   * - Total
+     - 6.728
 
 Matching
 --------
+
+From the signoff runs of commit 111aa6c (2026-12-25), 30 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -229,30 +298,43 @@ Matching
      - Value
      - Limit
      - Source
-   * - Output offset after trim, 30 samples at tt
-     - 0.99 nA at most
+   * - Output offset after trim
+     - 0.93 nA at most
      - 3 nA
      - extracted
-   * - Output offset before trim, 30 samples at tt
-     - mean -3.0 nA, sigma 9.5 nA, 32.1 nA at most
+   * - Output offset before trim
+     - mean +1.3 nA, sigma 10.9 nA, 23.9 nA at most
      - reported
      - extracted
-   * - f0, Q and gain after trim, 30 samples at tt
-     - 49.68 to 50.30 kHz, 1.95 to 2.02, -0.098 to +0.102 dB
+   * - f0, Q and gain after trim
+     - 49.68 to 50.27 kHz, 1.96 to 2.03, -0.112 to +0.094 dB
      - as above
      - extracted
-   * - Gain codes found, 30 samples at tt
+   * - Gain codes found
      - 5 to 7
      - 2 spare each side
+     - extracted
+   * - Rx DAC DNL
+     - 0.26 LSB at most
+     - 0.5 LSB
+     - schematic
+   * - Offset DAC DNL
+     - 0.19 LSB at most
+     - 0.5 LSB
+     - schematic
+   * - Rx of A against Rx of B
+     - -2.07 to +2.50%
+     - reported
      - extracted
    * - Trim yield, 2000 draws at each corner
      - 100%
      - 99% at least (stretch)
      - model
 
-The offset range of 31 steps of 1.95 nA covers the untrimmed spread with 6.0 sigma to spare. Rx of conveyor
-A lies within 0.16% of Rx of conveyor B at every corner on the drawn core (row ``rx_match`` of
-``signoff/core.toml``).
+The offset range of 31 steps of 1.95 nA (60.5 nA full scale at tt) covers the untrimmed spread with 5.4 sigma
+to spare. Without mismatch, Rx of conveyor A lies within 0.42% of Rx of conveyor B at every corner on the drawn
+core (row ``rx_match`` of ``signoff/core.toml``). The spread of the Rx ratio over the samples moves Q by half
+as much, which the Q column above holds.
 
 Trim
 ----
@@ -267,19 +349,19 @@ Trim
    * - Rx, 6 bit binary
      - r5..r0
      - loop bias of both conveyors through the Rx DAC units
-     - Ib = Iu (20 + code), f0 rises as Ib to the power 0.60
+     - Ib = Iu (20 + code), f0 rises as Ib to the power 0.59
    * - gain, 4 bit binary
      - g3..g0
      - switched segments of the output copy
-     - k = (34 + code)/40, 2.9% a step
+     - k = (17 + code/2)/20, 2.9% a step at most
    * - offset, sign and magnitude
      - s5, s4..s0
      - offset DAC output mirror
      - 1.95 nA a step, 60.5 nA full scale either way
 
 The tester trims in the order Rx, gain, offset, because each later code barely moves the figures set before
-it. Over the five corners one gain step moves f0 by 0.0004% at most, and one Rx step moves the gain by
-0.018 to 0.026 dB. The procedure is:
+it. Over the five corners one gain step moves f0 by 0.008% at most, and one Rx step moves the gain by
+0.020 to 0.029 dB (signoff run of commit 111aa6c). The procedure is:
 
 1. Measure the AC response at Rx code 22 and at a second code that the measured f0 predicts, fit the
    exponent of f0 against the loop bias, then step one code at a time from the predicted code until 50 kHz
@@ -300,26 +382,34 @@ Curves
 
 .. image:: response.png
 
-The trimmed response at each corner, with the codes found there (``make plots``, extracted core,
-2026-12-24).
+The trimmed response at each corner, with the codes found there (``make plots``, extracted core, commit
+bbb928e, 2026-12-25).
 
 .. image:: f0_rx.png
 
-f0 against the Rx code at tt, gain code 8 and offset code 0 (``make plots``, extracted core, 2026-12-24).
-The code range spans 30.5 to 71.8 kHz at tt.
+f0 against the Rx code at tt, gain code 8 and offset code 0 (``make plots``, extracted core, commit bbb928e,
+2026-12-25). The code range spans 31.3 to 72.6 kHz at tt.
 
 .. image:: noise.png
 
-The output noise current density into the load at tt at the trimmed codes (``make plots``, extracted core,
-2026-12-24). The peak at f0 is the noise of conveyor B and of the input node shaped by the band-pass.
+The output noise current density into the load at tt at the trimmed codes r23 g6 s+1 (``make plots``,
+extracted core, commit bbb928e, 2026-12-25), 0.875 nA rms from 1 Hz to 200 kHz. The peak at f0 is the noise
+of conveyor B and of the input node shaped by the band-pass.
 
 Layout
 ------
 
-The core (conveyors A and B and the gain mirror) is 733.6 um x 99.4 um (72,917 um2). Conveyor B is conveyor A
-mirrored about their shared vss strap, and the gain mirror sits beside A in the pitch of A's Z-mirror rows.
-C1, C2, the lead resistor, the bias distributor and both DACs stay outside the core. The ten 70.7 um x
-70.7 um MIM units of C1 and C2 take about 50,000 um2.
+The core (conveyors A and B, B's second Z copy and the gain mirror) is 220.4 um x 67.8 um (14,938 um², aspect
+3.25 to 1). Conveyor A lies above the shared vss tie and conveyor B, mirrored, below it. Each conveyor has
+its NMOS and PMOS bias rows of 6u/6u fingers and the translinear loop in a band of its own, and its Z-mirror
+rows of 0.3u/5u fingers between them. The gain copy's fixed fingers and segments sit in A's Z-mirror rows,
+and the second Z copy in B's, interleaved so that each copy shares the centroid of the mirror that it copies
+(0.013 um at most, ``signoff/core.toml``), with dummies at the row ends. A's gain switches sit in four lanes
+right of its finger rows.
+
+C1, C2, the lead resistor, the bias distributor and both DACs stay outside the core and are not drawn yet.
+The nine 63.8 um x 63.8 um MIM units of C1 and C2 take about 38,500 um². With the bias distributor and the
+DACs under the MIM array, the macro is estimated at 53,600 um² (``make area``, see the README).
 
 .. image:: core_layout.png
 

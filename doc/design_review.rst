@@ -5,6 +5,9 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
 plan, and again by reading the plan against the specification. The tables keep each failing case, its
 severity, the fix that the design carries (or the reason for none) and the bench, row or test that
 covers it. Rows named here are in ``signoff/medtrimfilter.toml``; figures name the run that made them.
+The first tables keep the fixes with the values of their time. Where the revision for area and current
+changed a value (C1 and C2, the loop widths, the driver limit, the vagq filter), the reviews of the
+signed-off macro and of the revision, and the conveyor figures, give the present one.
 
 Findings on the plan
 --------------------
@@ -155,7 +158,7 @@ simulate the core extracted from ``layout/core.tcl``.
      - A dead operating point at the skew crossings from ngspice's transient-op fallback.
      - serious
      - A nodeset on vag, vagq, m and n, refusal of any run that used the fallback, and an operating
-       point check (vag 0.40 to 0.47 vdd, vagq within 20 mV, 5 uA drawn) at every code set. Where
+       point check (vag 0.40 to 0.47 vdd, vagq within 20 mV, 2.5 uA drawn) at every code set. Where
        Newton still misses, a power-up transient at those codes seeds a full nodeset (warm start). The
        start-up settles in 453 to 541 us.
      - ``tests/test_tester.py``, ``tests/test_benches.py`` (dead and garbled operating points); row
@@ -189,45 +192,172 @@ simulate the core extracted from ``layout/core.tcl``.
      - With F1 mended the filter has vag at 0.434 to 0.436 vdd, as the datasheet now states.
      - ``doc/datasheet.rst``; bench ``operating``
 
+Review of the signed-off macro
+------------------------------
+
+The first signed-off macro met every locked row on the extracted core. Its review worked single benches at
+single corners on the clean-clone run of commit 021b15c and found the cases below. The fixes are carried by
+the revision for area and current, and unless a run is named, the figures come from the signoff run of commit 111aa6c (2026-12-25), whose whole-filter benches simulate the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - THD was -38.4 dB at fast_cold on the extracted core (H2 -38.5 dB), where the trim sets Ib near 0.7
+       of its tt value and conveyor B ran at 0.71 of its class-AB range. The symmetry row was judged at a
+       fixed 0.5 uA, not at the Ib that the trim selects.
+     - serious
+     - The swing rule of the revision (n Vx at most Vov/2 at the lowest trimmed Ib), identical conveyors
+       and the PMOS loop devices at 5.5u, which splits the N-P drift between -20 and 70 C. The symmetry
+       and class-AB rows are judged at the Ib where Rx meets the trimmed Rx at each corner. THD is
+       -49.1 dB at tt and -40.1 dB at fast_cold, the worst corner, with -53.9, -46.7 and -44.6 dB at
+       slow_cold, slow_hot and fast_hot.
+     - rows ``thd`` (tt) and ``thd_corners`` (every corner, extracted core), ``cccii_symmetry``,
+       ``cccii_ab_share``
+   * - L2
+     - The gain copy sat 324 um from the Z mirrors that it copies. On the extracted core a 1 mV gradient
+       on the P copy moved the trimmed offset by 6 nA.
+     - serious
+     - The gain copy's fixed fingers and segments sit in A's Z-mirror rows, and the second Z copy in B's,
+       interleaved on the mirror's centroid with dummies at the row ends. The copies' centroids lie within 0.013 um of their mirrors' (signoff run of
+       ``signoff/core.toml``, 2026-12-25).
+     - rows ``gain_p_centroid``, ``gain_n_centroid``, ``copy_p_centroid`` and ``copy_n_centroid`` of
+       ``signoff/core.toml`` on ``build/core.gds``; ``tests/test_centroid.py``
+   * - L3
+     - The core was a 733.6 by 99.4 um strip (7.4 to 1) with a fifth of it empty, 86% of its gate area in
+       the 0.5 uA bias sources.
+     - serious
+     - Bias sources sized for 0.35 uA and a 12 nA offset sigma, the gain switches beside A's finger rows,
+       and the two conveyors sharing their vss tie. The core measures 220.4 by 67.8 um (14,938 um²) with no empty quadrant. The aspect of 3 to 1 is not reached, because
+       the 6u/6u bias rows are 216 to 217 um long and folding them grows the core past 15,000 um².
+     - goal ``core.area_um2`` and row ``aspect`` (open, ``signoff/pending``) of ``signoff/core.toml``;
+       ``doc/core_layout.png``
+   * - L4
+     - DNL was read without mismatch on identical unit cells, rx_match compared a mirrored layout with
+       itself, and the driver limits of the datasheet sat on the edges of the source rows.
+     - moderate
+     - DNL printed over the 30 mismatch samples as rows of their own, Rx match of the extracted core over
+       30 samples as a reported row, and the datasheet's driver limit at 5 MOhm (29 Rx_A) and 0.5 pF.
+       At 5 MOhm the gain moves by 0.172 dB at most (row 0.25 dB), and 0.5 pF more moves f0 by
+       0.72% at most (row 1%). At 3.5 MOhm (20 Rx_A) the gain moves by 0.317 dB, over the row. The gain step stays at 2.92% against 3%, because it is half a finger over 17 fixed
+       fingers, a ratio of counts.
+     - rows ``rx_dnl_mismatch``, ``ofs_dnl_mismatch``, ``source_resistance``, ``source_capacitance``;
+       stretch row ``rx_match_mismatch`` of ``signoff/core.toml``
+
+Review of the revision for area and current
+-------------------------------------------
+
+The revision was reviewed by hand against the specification and the plan before any circuit changed. The
+first draft set the swing at N and M to 125 mV, Rx_A to 250 kOhm with Ib near 0.2 uA, kA = 1/4 and a
+6 uA supply. Each case below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With 125 mV at N, conveyor A uses 0.63 of its class-AB range at tt and 0.82 to 0.89 at fast_cold.
+     - serious
+     - n Vx at most Vov/2 at the lowest trimmed Ib. V_N and V_M are near 95 mV, Rx_A is 172 kOhm at
+       0.35 uA, and C1 and C2 are six and three 6.1 pF MIM units (36.6 and 18.3 pF, 54.9 pF in all). The
+       weaker half keeps 0.263 of its quiescent current at 0.5 uA peak at fast_cold.
+     - row ``cccii_ab_share`` (0.25 at least, every corner at the trimmed Ib); ``thd_corners``
+   * - V2
+     - A 4 to 1 loop bias closes B's Y window, and a 4 to 1 width puts B's peak X current past its range.
+     - serious
+     - Identical conveyors on one DAC current. B's Z ratio of 2 comes from a second copy of B's Z mirrors
+       (``z_copy``), so Q = sqrt(kB C1/C2) rests on a unit count and a finger count, and one Rx code
+       sets f0 alone.
+     - rows ``q``, ``q_mismatch``, ``rx_match`` and the copy centroid rows of ``signoff/core.toml``
+   * - V3
+     - kA below 1 multiplies every DC and noise current at M by 1/kA on its way to iout.
+     - serious
+     - kA stays 1. The untrimmed offset over the 30 samples is +1.3 nA on average with a sigma of 10.9 nA and 23.9 nA at most, inside the offset DAC's
+       60.5 nA with five sigma to spare.
+     - row ``offset`` (30 samples), stretch row ``offset_untrimmed``; ``noise``
+   * - V4
+     - The 6 uA supply had no basis by branch, and the vag driver must hold vag under 2.5 kOhm with
+       B's X current as its load.
+     - serious
+     - A supply budget by branch (README). The vag driver is a 0.25 uA OTA closing a loop around an NMOS
+       follower with a 1.2 uA sink, 1.38 uA in all. A flipped-voltage follower of the same current was
+       not used, because its output sits one Vgs from its input and would move vag by the Vgs spread of
+       the corners, about 0.1 V, against a 20 mV window to vagq. The supply is 6.81 uA at tt on the extracted core. The vag step overshoots by 10.5 to
+       18.3%, and the output resistance is 1.63 kOhm at most from 1 to 200 kHz.
+     - rows ``supply``, ``bias_idle``, ``vag_overshoot`` and ``vag_impedance`` (every corner, conveyor B
+       as the load), ``startup``; ``make branches``
+   * - V5
+     - A 1.5 MOhm driver drops Q to 1.71 and the gain by 1.3 dB at the higher Rx_A.
+     - serious
+     - The datasheet asks for a driver of at least 5 MOhm (29 Rx_A, above the 20 Rx_A of the plan), and
+       the source bench runs that case at every corner.
+     - rows ``source_resistance`` and ``source_capacitance``
+
+
 Conveyor figures
 ----------------
 
-Bench ``cccii`` in the signoff run of commit 2e40677 (2026-12-24), Ib from a source of 1 GOhm and
-0.1 pF, Y and X on 0.435 vdd. The Y window is where X follows Y within 5 mV with Ib at 1 uA, the top Rx
-code, and the rows ask for 200 mV of room on each side (the swing at M plus 50 mV).
+Bench ``cccii`` in the signoff run of commit 111aa6c (2026-12-25), Ib from a source of 1 GOhm and 0.1 pF,
+Y and X on 0.435 vdd. The trimmed Ib is the loop bias at which Rx meets the Rx that the trim selects at the
+corner, and the symmetry and class-AB share are read there at 0.5 uA peak. The Y window is read with Ib at
+0.69 uA, the top Rx code. In the whole filter the operating bench reads the Y room of conveyor B at Rx codes
+0 and 63, 204.8 mV at least (slow_hot, above vag).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Rx at 0.25 / 0.5 / 1 uA (kOhm)
+     - Rx at 0.175 / 0.35 / 0.7 uA (kOhm)
      - Exponent
+     - Trimmed Ib (uA)
      - Even part of Ix (%)
+     - Class-AB share
      - Y room below / above vag (mV)
    * - tt
-     - 163.7 / 107.0 / 71.3
-     - 0.600
-     - -0.16
-     - 424 / 420
+     - 261.3 / 171.7 / 115.0
+     - 0.592
+     - 0.344
+     - -0.56
+     - 0.419
+     - 386 / 403
    * - slow_cold
-     - 152.7 / 100.2 / 66.9
-     - 0.595
-     - +0.62
-     - 223 / 251
+     - 244.4 / 161.2 / 108.1
+     - 0.588
+     - 0.363
+     - -0.07
+     - 0.440
+     - 188 / 233
    * - slow_hot
-     - 182.0 / 118.7 / 79.1
-     - 0.601
+     - 289.5 / 190.1 / 127.5
+     - 0.591
+     - 0.480
      - -0.82
-     - 260 / 244
+     - 0.543
+     - 217 / 226
    * - fast_cold
-     - 145.7 / 95.5 / 63.7
-     - 0.597
-     - +0.81
-     - 591 / 606
+     - 233.6 / 153.9 / 103.0
+     - 0.591
+     - 0.239
+     - +0.61
+     - 0.263
+     - 557 / 590
    * - fast_hot
-     - 174.0 / 113.3 / 75.3
-     - 0.604
-     - -0.68
-     - 627 / 596
+     - 277.3 / 181.7 / 121.6
+     - 0.595
+     - 0.317
+     - -0.95
+     - 0.379
+     - 586 / 580
 
-The same run gives THD -50.9 dB at tt and an untrimmed offset sigma of 9.3 nA over 30 samples.
+The same run gives THD -49.1 dB at tt and an untrimmed offset sigma of 10.9 nA over 30 samples.
