@@ -408,8 +408,43 @@ and the second Z copy in B's, interleaved so that each copy shares the centroid 
 right of its finger rows.
 
 C1, C2, the lead resistor, the bias distributor and both DACs stay outside the core and are not drawn yet.
-The nine 63.8 um x 63.8 um MIM units of C1 and C2 take about 38,500 um². With the bias distributor and the
-DACs under the MIM array, the macro is estimated at 53,600 um² (``make area``, see the README).
+Their areas are estimated from the netlists (``make area``, commit 111aa6c, 2026-12-25): gate area times 3.0
+for MOS, 1.3 for the MOS capacitor of the quiet tap, 2.0 for resistors and 1.05 for MIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um²)
+     - Source
+   * - Core
+     - 14,938
+     - drawn, ``signoff/core.toml``
+   * - C1 and C2, nine 63.8 um units
+     - 38,466
+     - estimated
+   * - Bias distributor and vag driver
+     - 9,378
+     - estimated
+   * - Rx DAC
+     - 4,066
+     - estimated
+   * - Offset DAC
+     - 4,484
+     - estimated
+   * - Lead resistor
+     - 150
+     - estimated
+   * - Blocks side by side
+     - 71,482
+     -
+   * - Macro, bias distributor and DACs under the MIM array
+     - 53,591
+     - budget 65,000
+
+The bias distributor and the DACs are static and can be wired on Metal1 to Metal4, so they are placed under
+the MIM array, whose Metal5 plates sit on vss. The vag driver's compensation MIM and the core, which uses
+Metal5 for its vdd return, sit beside the array.
 
 .. image:: core_layout.png
 

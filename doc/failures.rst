@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was kept.
-Figures come from ngspice runs of 2026-12-24 at the corner named.
+Each entry is a failure met while the design was built or revised, with its cause and the fix that was
+kept. Figures come from the runs named in each entry, or from ngspice runs of 2026-12-24 at the corner
+named where none is.
 
 Conveyor and core
 -----------------
@@ -275,8 +276,8 @@ Rows of 0.3 um fingers too long for the core budget
 Switch block beside the PMOS bias row
    With M1 and M3 stacked in the bias band (loop 9.5 um shorter), the core still measured 262.4 by
    69.4 um (18,209 um², signoff run of signoff/core.toml, 2026-12-25), because the gain switches of A
-   sat in a block of their own past the end of the PMOS bias row. They now sit right of A's finger rows
-   in four lanes, one for each bit, with every switch net on the height of its own row track, and A is
+   sat in a block of their own past the end of the PMOS bias row. They were moved right of A's finger
+   rows in four lanes, one for each bit, with every switch net on the height of its own row track, and A is
    as wide as B. The first lanes failed M2.d on gate stubs just under their track and M2.b where a gb
    via above SP came 0.165 um from its drain Metal2. Gate stubs are now at least 0.6 um long and the gb
    tracks lie 0.75 um or more above SP, which gave 225.2 by 69.4 um (15,628 um², signoff run of
@@ -292,19 +293,51 @@ Band ties side by side at the shared vss rail
 
 Top rail and well cut too far
    A 0.6 um vdd rail over the top tie failed NW.e1, because the tie's N+ reaches 0.07 um past its contact
-   strip and the well must cover it by 0.62 um. The well now ends 4.955 um above the PMOS bias row's centre.
+   strip and the well must cover it by 0.62 um. The well was made to end 4.955 um above the PMOS bias row's
+   centre.
    Lowering the first finger row against the bias band failed NW.f1 against the wells of M2 and M4
    until those wells were trimmed to the kit device's own and the row kept 5.69 um above the bias row's
-   centre. The core measures 220.4 by 67.8 um (14,938 um², 3.25 to 1, signoff run of
+   centre. The core then measured 220.4 by 67.8 um (14,938 um², 3.25 to 1, signoff run of
    signoff/core.toml, 2026-12-25).
 
-Aspect of 3 to 1 out of reach with single bias rows
-   The PMOS bias row is 34 fingers at 6.38 um, 217 um long, and the NMOS bias row with the loop is 216 um,
-   so the long side cannot come under the 212 um that 3 to 1 and 15,000 um² together allow. Folding the
-   PMOS bias rows into two rows each adds about 7 um of height per conveyor, which then holds the long
-   side to 183 um, and the NMOS band and the finger rows would have to fold as well. An estimate of that
-   floorplan is near 16,000 um², so the 14,938 um² core at 3.25 to 1 is kept and the aspect row stays
-   open.
+Aspect of 3 to 1 reached with 8u bias fingers and a split loop
+   MB3 and MB4 are 12 fingers of 8u/6u each, in units of eight fingers whose drain columns run ABBA, so
+   the PMOS bias row is 26 fingers and 168 um long, and each conveyor is 2 um taller. M1, M3 and the two
+   cascodes end the NMOS bias band at 189.5 um. M2 and M4 end the PMOS bias band in wells of their own,
+   1.8 um from the well of the PMOS rows, which steps down around them. The gain switches of A sit in two
+   mirrored lane blocks at the seam, so A's finger rows, unchanged, end at 196.8 um. The core measures
+   202.0 by 71.8 um (14,499 um², 2.82 to 1, signoff run of signoff/core.toml, 2026-12-25), with every
+   centroid within 0.013 um and rx_match at -0.42% at slow_cold.
+
+Gain switches outgrown by the shorter PMOS bias row
+   With MB3 and MB4 as 12 fingers of 8u, the core shrank to 219.1 um, set by the loop in the NMOS band,
+   and the last gain-switch lane of A then ran into the right vss spine (3 M2.b errors near x = 218 um,
+   vdd shorted to vss and g3 in LVS, signoff run of signoff/core.toml, 2026-12-25). The lanes had fitted
+   only because the 6u PMOS row made the core wider than they needed. Their end now counts in the width
+   of the conveyor.
+
+Conveyor B narrower than A
+   Once M2 and M4 had moved to the PMOS band, B, which has no switches, came out 200.1 um wide against
+   220.1 um for A. The Metal5 vdd return at A's right edge then missed B's top rail, so B's PMOS well and
+   every PMOS in it formed a net of their own (LVS, and rx_match at -59%), and the band ties of A and B no
+   longer lay on each other at the seam (577 CntB.a1 and 576 CntB.b errors, signoff run of
+   signoff/core.toml, 2026-12-25). B now takes the width of A.
+
+Switch lanes holding the core at 220 um
+   With B as wide as A, the core passed DRC and LVS at 220.1 by 71.8 um (15,795 um², 3.07 to 1, signoff
+   run of signoff/core.toml, 2026-12-25). The bands now ended at 189.5 and 198.9 um, but A's widest finger
+   row (194.5 um) and its four lanes of switches needed 220 um. Balancing fingers between the rows cannot
+   help, because the NMOS rows of A hold 755 um of columns and dummies, 189 um a row on average. The
+   switches moved into two lane blocks right of M1, M3 and the cascodes, bits 0 and 1 above the shared vss
+   tie and bits 2 and 3 in the mirrored copy below it, in the empty end of B's NMOS band. Each block has a
+   well of its own, returned to vdd on the Metal5 column of the core, and every switch net comes down from
+   the rows on a riser of its own.
+
+First lane blocks at the seam
+   The first blocks failed M2.d on the 0.3 by 0.3 um Metal2 pad under the via of the well tie, and NW.f1
+   in B, whose first finger row has its tie 0.17 um nearer the seam than A's (signoff run of
+   signoff/core.toml, 2026-12-25). The pad is now 0.4 by 0.4 um and the PMOS half of the block 0.1 um
+   lower, which gave the 202.0 by 71.8 um core.
 
 Test benches and tools
 ----------------------

@@ -2,7 +2,7 @@
 # Finger counts of each device group, as in build/cccii.spice, build/z_copy.spice and
 # build/gain_mirror.spice. The bias pairs take any even count.
 set bias_n_fingers 4    ;# each of MB0A/B, MB1A/B, MB2A/B, fingers of 6u/6u
-set bias_p_fingers 8    ;# half of MB3 and of MB4, which are 16 fingers of 6u/6u each
+set bias_p_fingers 6    ;# half of MB3 and of MB4, which are 12 fingers of 8u/6u each
 set mirror_fingers 20   ;# each of M5, M7, M6A/B, M8A/B, fingers of 0.3u/5u
 set copy_fingers 20     ;# z_copy MP, MNA and MNB
 set fixed_fingers 17    ;# gain copy MPF, MNFA and MNFB
@@ -11,6 +11,7 @@ namespace eval lay {
 
 variable pitch 5.38     ;# column pitch of the 0.3u/5u fingers
 variable bias_pitch 6.38
+variable bias_p_width 8 ;# finger width of MB3 and MB4
 variable step 0.52      ;# Metal3 track pitch
 variable dummy_offset 6.18  ;# from a row's end column to the outer column of its end dummy
 variable spans
@@ -221,13 +222,13 @@ proc bias_nets {rail pairs count} {
     return $nets
 }
 
-# Parallel halves take the same four-finger units, rail-drain-rail-drain.
+# Parallel devices take eight-finger units with their drain columns in the
+# order ABBA, so each unit is centred on itself for any count.
 proc parallel_nets {rail drains count} {
+    lassign $drains first second
     set nets [list $rail]
     for {set k 0} {$k < $count} {incr k} {
-        foreach drain [expr {$k % 2 ? [lreverse $drains] : $drains}] {
-            lappend nets $rail $drain $rail $drain
-        }
+        lappend nets $rail $first $rail $second $rail $second $rail $first
     }
     lappend nets $rail $rail
     return $nets
@@ -253,13 +254,14 @@ proc bias_row {type yc fingers heights} {
     } else {
         set nets [parallel_nets vdd {pb gn} [expr {$fingers / 2}]]
         set nf [expr {[llength $nets] - 1}]
-        device sg13_hv_pmos bias_p_$nf [list w 6 l 6 nf $nf conn_gates 0 viagate 0 topc 0 botc 1]
+        set half [expr {$::lay::bias_p_width / 2.0}]
+        device sg13_hv_pmos bias_p_$nf [list w $::lay::bias_p_width l 6 nf $nf conn_gates 0 viagate 0 topc 0 botc 1]
         load [dict get $::lay::target cell] -silent
         put bias_p_$nf [expr {$x0 + $nf * $bias_pitch / 2.0}] $yc
-        bias_strap $x0 $nets vdd [expr {$yc + 4.0}] \
-            [list [expr {$yc - 2.835}] [expr {$yc + 3.025}]] \
-            [list [expr {$yc - 2.875}] [expr {$yc + 3.065}]] $heights
-        bias_gates $x0 $nf [list [expr {$yc - 3.205}] [expr {$yc - 3.045}]] [expr {$yc - 2.8}] -1 \
+        bias_strap $x0 $nets vdd [expr {$yc + $half + 1.0}] \
+            [list [expr {$yc - $half + 0.165}] [expr {$yc + $half + 0.025}]] \
+            [list [expr {$yc - $half + 0.125}] [expr {$yc + $half + 0.065}]] $heights
+        bias_gates $x0 $nf [list [expr {$yc - $half - 0.205}] [expr {$yc - $half - 0.045}]] [expr {$yc - $half + 0.2}] -1 \
             pb [dict get $heights pb]
     }
     return [expr {$x0 + $nf * $bias_pitch + 0.15}]
@@ -485,24 +487,33 @@ proc row_tracks {gate nets rail} {
     return $list
 }
 
-# The first count heights of a list that lie between low and high
-proc pick {list low high count} {
-    set found {}
-    foreach y $list {
-        if {[llength $found] < $count && $y > $low && $y < $high} {lappend found $y}
+# LOOP WIRING
+# Drains (left) and sources (right) of the loop devices rise or drop on
+# Metal2 to their tracks. The drain of a diode joins its gate contact.
+proc loop_wiring {columns diodes heights} {
+    foreach {x net device_y} $columns {
+        if {[dict exists $diodes $x]} {
+            lassign [dict get $diodes $x] centre depth
+            set bar [expr {$device_y - $depth}]
+            rect metal2 [expr {$x - 0.1}] [expr {$bar - 0.14}] [expr {$x + 0.1}] $device_y
+            rect metal2 [expr {$x - 0.1}] [expr {$bar - 0.14}] $centre [expr {$bar + 0.34}]
+            continue
+        }
+        set y [dict get $heights $net]
+        rect metal2 [expr {$x - 0.15}] [expr {min($device_y, $y) - 0.15}] [expr {$x + 0.15}] [expr {max($device_y, $y) + 0.15}]
+        via via2 $x $y
+        mark $net $y $x
     }
-    if {[llength $found] < $count} {error "no $count free heights between $low and $high"}
-    return $found
 }
 
-# The highest of a net's heights under a limit
-proc below {heights limit} {
-    set best ""
-    foreach y $heights {
-        if {$y < $limit && ($best eq "" || $y > $best)} {set best $y}
+# Gate bars: centre, height, depth of the contact below the device centre, net
+proc loop_gates {bars heights} {
+    foreach {x device_y depth net} $bars {
+        set y [dict get $heights $net]
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$device_y - $depth + 0.1}]
+        via via2 $x $y
+        mark $net $y $x
     }
-    if {$best eq ""} {error "no height under $limit in $heights"}
-    return $best
 }
 
 # SWITCHES
@@ -545,6 +556,70 @@ proc switch {name x y source drain gate heights rail_end {gate_top 0.23}} {
 
 }
 
+# LANE BLOCK
+# Two lanes of gain switches (SN, MIN, SP and MIP of one bit each) and a
+# well of their own, drawn above the vss tie of the seam and placed again
+# mirrored below it.
+namespace eval lanes {
+
+# Heights above the seam: the NMOS devices with their source and drain
+# tracks below them and the code lines above, then the PMOS devices with
+# their tracks below and gb above. The well keeps 0.62 um from the tie of
+# the first finger row, in B as in A (NW.f1).
+variable gb_low 1.0
+variable dn_y 1.52
+variable out_n 2.04
+variable n_y 2.6
+variable g_y {3.12 3.64}
+variable dp_y 4.5
+variable out_p 5.02
+variable p_y 5.4
+variable gb_high 6.25
+variable vdd_y 6.785    ;# centre of the well tie
+# Riser x of each switch net on either side of the seam. The tracks in the
+# block reach both, so that one cell serves both sides.
+variable drops [dict create 1 {dn_a -1.0 dp_a -1.6 dn_b 4.1 dp_b 5.3} \
+                           -1 {dn_a -2.2 dp_a -2.8 dn_b 4.7 dp_b 6.85}]
+
+proc draw {} {
+    foreach name {gb_low dn_y out_n n_y g_y dp_y out_p p_y gb_high vdd_y drops} {variable $name}
+    set saved $::lay::spans
+    set ::lay::spans [dict create]
+    lay::device sg13_hv_nmos switch_n {w 0.5 l 0.45 nf 1 topc 1 botc 0}
+    lay::device sg13_hv_pmos switch_p {w 1 l 0.45 nf 1 topc 0 botc 1}
+    lay::device sg13_hv_pmos switch_pt {w 1 l 0.45 nf 1 topc 1 botc 0}
+    load lanes -silent
+    box values 0 0 0 0
+    set riser_x [dict create gb_a 1.25 gb_b 6.25]
+    foreach lane {a b} x {0 5.0} g $g_y {
+        set heights [dict create out $out_n dn_$lane $dn_y g_$lane $g gb_$lane $gb_low]
+        lay::switch switch_n $x $n_y dn_$lane out g_$lane $heights 0
+        lay::switch switch_n [expr {$x + 2.5}] $n_y vss gb_$lane g_$lane $heights 0
+        set heights [dict create out $out_p dp_$lane $dp_y gb_$lane $gb_high g_$lane $g]
+        lay::switch switch_pt $x $p_y dp_$lane out gb_$lane $heights $vdd_y 0.48
+        lay::switch switch_p [expr {$x + 2.5}] $p_y vdd gb_$lane g_$lane $heights $vdd_y
+    }
+    dict for {side list} $drops {
+        dict for {net x} $list {
+            lay::mark $net [expr {[string match dn* $net] ? $dn_y : $dp_y}] $x
+        }
+    }
+
+    # well and its tie, joined to the vdd track
+    lay::ntie -0.9 [expr {$vdd_y - 0.15}] 8.0 [expr {$vdd_y + 0.15}]
+    lay::rect nwell -1.6 [expr {$p_y - 1.12}] 8.7 [expr {$vdd_y + 0.84}]
+    lay::rect via1 -0.75 [expr {$vdd_y - 0.15}] -0.45 [expr {$vdd_y + 0.15}]
+    lay::rect metal2 -0.8 [expr {$vdd_y - 0.2}] -0.4 [expr {$vdd_y + 0.2}]
+    lay::via via2 -0.6 $vdd_y
+    lay::mark vdd $vdd_y -0.6
+    lay::mark vdd $vdd_y 8.2
+    lay::finish $riser_x
+    save lanes
+    set ::lay::spans $saved
+}
+
+}
+
 # CONVEYOR
 # One conveyor with its Z mirror rows in a cell of its own, vss at the
 # bottom edge and vdd at the top. The bias rows and the translinear loop are
@@ -563,7 +638,7 @@ proc extent {type nets} {
     return $length
 }
 
-proc draw {name rows gain} {
+proc draw {name rows gain {min_width 0}} {
     global bias_n_fingers bias_p_fingers
     set step $::lay::step
     set ::lay::target [dict create cell $name]
@@ -587,17 +662,14 @@ proc draw {name rows gain} {
     set bias_end [lay::bias_row n $bias_y $bias_n_fingers $heights]
 
     # TRANSLINEAR LOOP
-    # M1, M3 and the two cascodes, then M2 and M4 in wells of their own, each
-    # tapped beside its source. The kit's guard ring is not used: without a
-    # top gate contact it clips the pSD over the gate (pSD.i1).
+    # M1, M3 and the two cascodes end the NMOS bias band, M2 and M4 the PMOS
+    # one.
     set loop_y $bias_y
     set m1_x [expr {$bias_end + 2.5 + 5.34 + 1.5}]
     set m3_x [expr {$m1_x - 1.5}]
     set mb0c_x [expr {$m1_x + 7.0}]
     set mb2c_x [expr {$mb0c_x + 3.0}]
-    set m2_x [expr {$mb2c_x + 8.5}]
-    set m4_x [expr {$m2_x + 14.5}]
-    set loop_end [expr {$m4_x + 7.4}]
+    set loop_end [expr {$mb2c_x + 2.0}]
 
     # M3 sits above M1 and 1.5 um to its left, so that the source column of
     # M1 passes clear of the gate contact of M3 on Metal2.
@@ -611,48 +683,14 @@ proc draw {name rows gain} {
     lay::put loop_n $m3_x $m3_y
     lay::put cascode $mb0c_x $loop_y
     lay::put cascode $mb2c_x $loop_y
-    lay::put loop_p $m2_x $loop_y
-    lay::put loop_p $m4_x $loop_y
-    foreach x [list $m2_x $m4_x] {
-        lay::ntie [expr {$x + 6.34}] [expr {$loop_y - 2.5}] [expr {$x + 6.64}] [expr {$loop_y + 2.5}]
-        lay::rect metal1 [expr {$x + 5.04}] [expr {$loop_y - 1.5}] [expr {$x + 6.4}] [expr {$loop_y + 1.5}]
-        lay::rect nwell [expr {$x - 6.0}] [expr {$loop_y - 3.3}] [expr {$x + 7.4}] [expr {$loop_y + 3.55}]
-    }
-
-    # drains (left) and sources (right) at the device's height; the drain of
-    # a diode joins its gate contact on Metal2
     set columns [list \
         [expr {$m1_x - 5.19}] gn $m1_y [expr {$m1_x + 5.19}] y $m1_y \
         [expr {$m3_x - 5.19}] mp $m3_y [expr {$m3_x + 5.19}] x $m3_y \
         [expr {$mb0c_x - 1.19}] ib $loop_y [expr {$mb0c_x + 1.19}] ibl $loop_y \
-        [expr {$mb2c_x - 1.19}] pb $loop_y [expr {$mb2c_x + 1.19}] mb2_casc $loop_y \
-        [expr {$m2_x - 5.19}] gp $loop_y [expr {$m2_x + 5.19}] y $loop_y \
-        [expr {$m4_x - 5.19}] mn $loop_y [expr {$m4_x + 5.19}] x $loop_y]
-    set diodes [dict create [expr {$m1_x - 5.19}] [list $m1_x 0.87] [expr {$mb0c_x - 1.19}] [list $mb0c_x 1.27] \
-        [expr {$m2_x - 5.19}] [list $m2_x 3.07]]
-    foreach {x net device_y} $columns {
-        if {[dict exists $diodes $x]} {
-            lassign [dict get $diodes $x] centre depth
-            set bar [expr {$device_y - $depth}]
-            lay::rect metal2 [expr {$x - 0.1}] [expr {$bar - 0.14}] [expr {$x + 0.1}] $device_y
-            lay::rect metal2 [expr {$x - 0.1}] [expr {$bar - 0.14}] $centre [expr {$bar + 0.34}]
-            continue
-        }
-        set y [dict get $heights $net]
-        lay::rect metal2 [expr {$x - 0.15}] [expr {min($device_y, $y) - 0.15}] [expr {$x + 0.15}] [expr {max($device_y, $y) + 0.15}]
-        lay::via via2 $x $y
-        lay::mark $net $y $x
-    }
-
-    # gates: centre, height, depth of the contact below the device centre, net
-    set bars [list $m1_x $m1_y 0.87 gn $m3_x $m3_y 0.87 gn $mb0c_x $loop_y 1.27 ib $mb2c_x $loop_y 1.27 ib \
-        $m2_x $loop_y 3.07 gp $m4_x $loop_y 3.07 gp]
-    foreach {x device_y depth net} $bars {
-        set y [dict get $heights $net]
-        lay::rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$device_y - $depth + 0.1}]
-        lay::via via2 $x $y
-        lay::mark $net $y $x
-    }
+        [expr {$mb2c_x - 1.19}] pb $loop_y [expr {$mb2c_x + 1.19}] mb2_casc $loop_y]
+    set diodes [dict create [expr {$m1_x - 5.19}] [list $m1_x 0.87] [expr {$mb0c_x - 1.19}] [list $mb0c_x 1.27]]
+    lay::loop_wiring $columns $diodes $heights
+    lay::loop_gates [list $m1_x $m1_y 0.87 gn $m3_x $m3_y 0.87 gn $mb0c_x $loop_y 1.27 ib $mb2c_x $loop_y 1.27 ib] $heights
 
     # FINGER ROWS
     # NMOS rows upwards from the bias band, then the PMOS rows in one well.
@@ -673,8 +711,8 @@ proc draw {name rows gain} {
         set list [lay::row_tracks $gate $nets $rail]
         set count [llength $list]
         if {$previous eq ""} {
-            # The tie of the first row keeps 0.62 um from the wells of M2
-            # and M4 (NW.f1).
+            # The tie of the first row keeps 0.62 um from the well of the
+            # lane blocks at the seam (NW.f1).
             set yc [expr {max($bias_y + 5.69, $band_top + 0.52 - 0.9 + $step * ($count - 1))}]
         } elseif {$previous ne $type} {
             set yc [expr {$yc + 2.6}]
@@ -694,94 +732,95 @@ proc draw {name rows gain} {
     }
 
     # PMOS BIAS ROW
-    set bias_p_y [expr {max($yc - 0.9 + $step * ($previous_count - 1) + 3.9, $yc + 5.2)}]
+    set half [expr {$::lay::bias_p_width / 2.0}]
+    set bias_p_y [expr {max($yc - 0.9 + $step * ($previous_count - 1) + $half + 0.9, $yc + $half + 2.2)}]
     set p_heights [dict create pb [expr {$bias_p_y + 0.4}] gn [expr {$bias_p_y + 1.2}]]
     set bias_p_end [lay::bias_row p $bias_p_y $bias_p_fingers $p_heights]
-    set height [expr {$bias_p_y + 4.955}]  ;# well 0.62 um over the top tie (NW.e1)
-    set right [expr {max($loop_end, $rows_end + 1.5, $bias_p_end)}]
+
+    # M2 AND M4
+    # Each sits in a well of its own, tapped beside its source, and the well
+    # of the PMOS rows steps around the two (NW.b1). The kit's guard ring is
+    # not used: without a top gate contact it clips the pSD over the gate
+    # (pSD.i1).
+    set well_cut_x [expr {$bias_p_end + 1.0}]
+    set m2_x [expr {$well_cut_x + 1.8 + 6.0}]
+    set m4_x [expr {$m2_x + 14.5}]
+    set loop_p_y [expr {$bias_p_y + 2.2}]
+    set well_cut_y [expr {$loop_p_y - 3.3 - 1.8}]
+    set loop_p_end [expr {$m4_x + 7.4}]
+    set loop_p_heights [dict create gp [expr {$loop_p_y - 3.12}] x [expr {$loop_p_y + 0.52}] \
+        y [expr {$loop_p_y + 1.04}] mn [expr {$loop_p_y + 1.56}]]
+    load $name -silent
+    foreach x [list $m2_x $m4_x] {
+        lay::put loop_p $x $loop_p_y
+        lay::ntie [expr {$x + 6.34}] [expr {$loop_p_y - 2.5}] [expr {$x + 6.64}] [expr {$loop_p_y + 2.5}]
+        lay::rect metal1 [expr {$x + 5.04}] [expr {$loop_p_y - 1.5}] [expr {$x + 6.4}] [expr {$loop_p_y + 1.5}]
+        lay::rect nwell [expr {$x - 6.0}] [expr {$loop_p_y - 3.3}] [expr {$x + 7.4}] [expr {$loop_p_y + 3.55}]
+    }
+    lay::loop_wiring [list [expr {$m2_x - 5.19}] gp $loop_p_y [expr {$m2_x + 5.19}] y $loop_p_y \
+        [expr {$m4_x - 5.19}] mn $loop_p_y [expr {$m4_x + 5.19}] x $loop_p_y] \
+        [dict create [expr {$m2_x - 5.19}] [list $m2_x 3.07]] $loop_p_heights
+    lay::loop_gates [list $m2_x $loop_p_y 3.07 gp $m4_x $loop_p_y 3.07 gp] $loop_p_heights
+    set top_tie [expr {$bias_p_y + $half + 0.965}]
+    set height [expr {$top_tie + 0.99}]  ;# well 0.62 um over the top tie (NW.e1)
+    set right [expr {max($loop_end, $rows_end + 1.5, $loop_p_end)}]
 
     # RISERS
     # Nets that land at more than one height rise just right of the NMOS
-    # bias row, the switch nets right of the finger rows.
+    # bias row, the switch nets over the lane blocks.
     set riser_x [dict create]
     set x [expr {$bias_end + 1.0}]
-    foreach net {pb gn mp mn z m6_mid m8_mid MNF_t1 MN3_t1 zc_mid} {
+    foreach net {pb gn mp mn z m6_mid m8_mid MNF_t1 MN3_t1 zc_mid gp y x} {
         dict set riser_x $net $x
         set x [expr {$x + 0.6}]
     }
 
     # SWITCHES
-    # The switches of A fill the space right of the finger rows, in one lane
-    # of four devices for each bit. SN and MIN sit between the tie of the top
-    # NMOS row and the well, SP and MIP between the ties of the PMOS rows.
-    # The row tracks of the switch nets run on into the lanes at their own
-    # heights. The code lines and gb take the heights of the rows' other
-    # nets, which end at the rows.
+    # The switches of A sit right of the loop at the seam, bits 0 and 1 in
+    # the lane block above the vss tie and bits 2 and 3 in its mirror below,
+    # in the end of B's bias band. Every switch net of the rows comes down
+    # on a riser of its own, and the code lines and out leave on the right
+    # edge.
     if {$gain} {
-        set last_n [lindex $row_y [expr {[lsearch -index 0 $row_y p] - 1}]]
-        set last_p [lindex $row_y end]
-        set sn_y [expr {[lindex $last_n 1] - 0.1}]
-        set sp_y [expr {[lindex $last_p 1] - 0.1}]
-        set n_tie [expr {[lindex $last_n 1] - 1.285}]
-        set p_tie [expr {[lindex $last_p 1] + 1.285}]
-
-        # heights of every row track, and those free right of the rows
-        set switch_nets {out dn0 dn1 dn2 dn3 dp0 dp1 dp2 dp3}
-        set own [dict create]
-        set free {}
-        foreach entry $row_y {
-            dict for {net y} [lindex $entry 4] {
-                if {$net in $switch_nets} {
-                    dict lappend own $net $y
-                } else {
-                    lappend free $y
-                }
+        set lanes_x [expr {$loop_end + 3.0}]
+        lanes::draw
+        load $name -silent
+        lay::put lanes $lanes_x 0
+        lay::put lanes $lanes_x 0 v
+        set ports_right [dict create]
+        foreach side {1 -1} bits {{0 1} {2 3}} {
+            lassign $bits first second
+            set drops [dict get $lanes::drops $side]
+            foreach {net x y} [list dn$first [dict get $drops dn_a] $lanes::dn_y \
+                                    dp$first [dict get $drops dp_a] $lanes::dp_y \
+                                    dn$second [dict get $drops dn_b] $lanes::dn_y \
+                                    dp$second [dict get $drops dp_b] $lanes::dp_y \
+                                    out 3.5 $lanes::out_n out 3.5 $lanes::out_p] {
+                dict set riser_x $net [expr {$lanes_x + $x}]
+                lay::mark $net [expr {$side * $y}] [expr {$lanes_x + $x}]
+            }
+            foreach net [list g$first g$second] x {2.5 7.5} y $lanes::g_y {
+                lay::mark $net [expr {$side * $y}] [expr {$lanes_x + $x}]
+                dict set ports_right $net [expr {$side * $y}]
             }
         }
-        set free [lsort -real $free]
-        set gate_heights [lay::pick $free [expr {$sn_y + 0.4}] $sp_y 4]
-        set low_heights [lay::pick [lsort -real -decreasing $free] 0 [expr {$sn_y - 0.4}] 4]
-        set all [lsort -real [concat $free {*}[dict values $own]]]
-        lappend all [expr {[lindex $all end] + $step}]
-        # The vias of the gb tracks above SP must clear its drain and source
-        # Metal2 (M2.b).
-        set high_heights [lay::pick $all [expr {$sp_y + 0.75}] 1000 4]
-        set dp2_y [lindex [lay::pick [lsort -real -decreasing $free] [lindex $gate_heights end] [expr {$sp_y - 0.2}] 1] 0]
+        dict set ports_right out $lanes::out_n
+        set right [expr {max($right, $lanes_x + 8.3)}]  ;# vdd stack clear of the last riser
+    }
+    set width [expr {max($right + 1.2, $min_width)}]
 
-        set out_n [lay::below [dict get $own out] $sn_y]
-        set out_p [lay::below [dict get $own out] $sp_y]
-
-        # Nets on several rows rise left of the lanes, gb in its own lane.
-        set x [expr {$rows_end + 0.6}]
-        foreach net {out dn3 dp3 dp2} {
-            dict set riser_x $net $x
-            set x [expr {$x + 0.6}]
-        }
-        set lane_x [expr {$x + 1.0}]
-        lay::device sg13_hv_nmos switch_n {w 0.5 l 0.45 nf 1 topc 1 botc 0}
-        lay::device sg13_hv_pmos switch_p {w 1 l 0.45 nf 1 topc 0 botc 1}
-        lay::device sg13_hv_pmos switch_pt {w 1 l 0.45 nf 1 topc 1 botc 0}
-        load $name -silent
-        set ports_right [dict create out $out_n]
-        for {set bit 0} {$bit < 4} {incr bit} {
-            set x [expr {$lane_x + 5.0 * $bit}]
-            set g_y [lindex $gate_heights $bit]
-            set gb_low [lindex $low_heights $bit]
-            set gb_high [lindex $high_heights $bit]
-            set dp_y [expr {$bit == 2 ? $dp2_y : [lay::below [dict get $own dp$bit] $sp_y]}]
-            if {$bit == 2} {lay::mark dp2 $dp2_y [dict get $riser_x dp2]}
-            set lane [dict create out $out_n dn$bit [lay::below [dict get $own dn$bit] $sn_y] \
-                g$bit $g_y gb$bit $gb_low]
-            lay::switch switch_n $x $sn_y dn$bit out g$bit $lane $n_tie
-            lay::switch switch_n [expr {$x + 2.5}] $sn_y vss gb$bit g$bit $lane $n_tie
-            set lane [dict create out $out_p dp$bit $dp_y gb$bit $gb_high g$bit $g_y]
-            lay::switch switch_pt $x $sp_y dp$bit out gb$bit $lane $p_tie 0.48
-            lay::switch switch_p [expr {$x + 2.5}] $sp_y vdd gb$bit g$bit $lane $p_tie
-            dict set riser_x gb$bit [expr {$x + 1.25}]
-            dict set ports_right g$bit $g_y
+    # The well of each lane block returns to vdd on the Metal5 column of the
+    # core, with no via on the vss spine below it.
+    if {$gain} {
+        set x [expr {$width - 0.5}]
+        foreach y [list $lanes::vdd_y [expr {-$lanes::vdd_y}]] {
+            lay::rect metal3 [expr {$lanes_x + 8.0}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+            lay::rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            lay::rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            lay::via via3 $x $y
+            lay::via via4 $x $y
         }
     }
-    set width [expr {$right + 1.2}]
 
     # PORTS
     # ib, y, x and z leave on the left edge, out and the code bits of A on
@@ -803,21 +842,22 @@ proc draw {name rows gain} {
     }
 
     # TIES AND WELLS
-    # The bias band's tie stops short of the wells of M2 and M4 (NW.f1).
-    lay::ptie 2.0 [expr {$bias_y - 4.265}] [expr {$m2_x - 7.0}] [expr {$bias_y - 3.965}]
-    if {$width - 2.0 > $m4_x + 10.0} {
-        lay::ptie [expr {$m4_x + 8.4}] [expr {$bias_y - 4.265}] [expr {$width - 2.0}] [expr {$bias_y - 3.965}]
-    }
+    lay::ptie 2.0 [expr {$bias_y - 4.265}] [expr {$width - 2.0}] [expr {$bias_y - 3.965}]
     lay::spine_tie [expr {$bias_y - 4.265}] [expr {$bias_y - 3.965}] 2.0 [expr {$width - 2.0}] $width
     foreach entry $row_y {
         lassign $entry type yc left end
         lay::row_tie $type $yc 2.0 [expr {$width - 2.0}] $width
     }
-    lay::ntie 2.0 [expr {$bias_p_y + 3.965}] [expr {$width - 2.0}] [expr {$bias_p_y + 4.265}]
-    lay::spine_tie [expr {$bias_p_y + 3.965}] [expr {$bias_p_y + 4.265}] 2.0 [expr {$width - 2.0}] $width
+    # The top tie ends 0.69 um inside the cut of the well (NW.e1) and joins
+    # the left spine only.
+    set top_end [expr {$well_cut_x - 0.69}]
+    lay::ntie 2.0 $top_tie $top_end [expr {$top_tie + 0.3}]
+    lay::rect metal1 0.2 $top_tie [expr {$top_end + 0.05}] [expr {$top_tie + 0.3}]
+    lay::rect via1 0.4 $top_tie 1.0 [expr {$top_tie + 0.3}]
     set first_p [lsearch -index 0 $row_y p]
     set well_y [expr {[lindex $row_y $first_p 1] - 1.035}]
-    lay::rect nwell 1.2 $well_y [expr {$width - 1.2}] $height
+    lay::rect nwell 1.2 $well_y [expr {$width - 1.2}] $well_cut_y
+    lay::rect nwell 1.2 $well_cut_y $well_cut_x $height
 
     # RAILS
     set split [expr {$well_y - 1.0}]
@@ -957,7 +997,9 @@ proc draw {a b} {
 }
 
 set a [conveyor::draw cccii_a [zrows::a] 1]
-set b [conveyor::draw cccii_b [zrows::b] 0]
+# B takes the width of A, so that their ties and rails meet at the seam.
+set b [conveyor::draw cccii_b [zrows::b] 0 [dict get $a width]]
+if {[dict get $b width] > [dict get $a width]} {error "conveyor B is wider than A"}
 core::draw $a $b
 save core
 gds write core.gds

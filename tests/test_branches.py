@@ -25,26 +25,21 @@ def test_every_block_gets_its_own_supply_and_the_dac_nets_a_sense():
     assert "s_xrx_ibdac" in rx.split() and "t_ibdac" not in rx.split()
 
 
-def test_missing_block_fails(tmp_path, monkeypatch):
-    top = tmp_path / "top.spice"
-    text = branches.TOP.read_text()
-    top.write_text("\n".join(line for line in text.splitlines() if not line.lower().startswith("xofs ")))
-    monkeypatch.setattr(branches, "TOP", top)
-    with pytest.raises(SimulationError):
-        branches.split_top()
+def without_xofs(text):
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith("xofs "))
 
 
-def test_dac_without_its_net_fails(tmp_path, monkeypatch):
-    top = tmp_path / "top.spice"
-    top.write_text(branches.TOP.read_text().replace("xrx vdd vss iref_rx ibdac", "xrx vdd vss iref_rx other"))
-    monkeypatch.setattr(branches, "TOP", top)
-    with pytest.raises(SimulationError):
-        branches.split_top()
-
-
-def test_bias_line_without_nodes_fails(tmp_path, monkeypatch):
-    bias = tmp_path / "bias_dist.spice"
-    bias.write_text(branches.BIAS.read_text().replace("XCC drive vss cap_cmim", "XCC cap_cmim"))
-    monkeypatch.setattr(branches, "BIAS", bias)
+@pytest.mark.parametrize("name, edit", [
+    ("TOP", without_xofs),
+    ("TOP", lambda text: text.replace("xrx vdd vss iref_rx ibdac", "xrx vdd vss iref_rx other")),
+    ("BIAS", lambda text: text.replace("XCC drive vss cap_cmim", "XCC cap_cmim")),
+], ids=["missing block", "DAC without its net", "bias line without nodes"])
+def test_broken_netlist_fails(tmp_path, monkeypatch, name, edit):
+    source = getattr(branches, name)
+    broken = tmp_path / source.name
+    text = source.read_text()
+    assert edit(text) != text
+    broken.write_text(edit(text))
+    monkeypatch.setattr(branches, name, broken)
     with pytest.raises(SimulationError):
         branches.split_top()

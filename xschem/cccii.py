@@ -52,7 +52,7 @@ cell.wire("mb0_mid", (BIAS, N1 + 30), (BIAS, N2 - 30))
 cell.name_wire("mb0_mid", BIAS, N1 + 50, "left")
 
 cell.mos("pmos", "MB3", ["pb", "pb", "vdd", "vdd"], COPY, P1, gate="right",
-         note="PMOS Ib diode, 16 fingers of 6u", w="96u", l="6u", ng="16")
+         note="PMOS Ib diode, 12 fingers of 8u", w="96u", l="6u", ng="12")
 cell.wire("pb", (COPY, P1 + 30), (COPY, CASC - 30))
 cell.wire("pb", (COPY, P2 + 60), (COPY + 100, P2 + 60), (COPY + 100, P1))
 cell.name_wire("pb", COPY + 100, P2 + 60, "right")
@@ -71,7 +71,7 @@ cell.name_wire("mb2_mid", COPY, N1 + 50, "left")
 
 # TRANSLINEAR LOOP
 cell.mos("pmos", "MB4", ["gn", "pb", "vdd", "vdd"], LOOP, P1,
-         note="plain Ib source, no cascode: drives a 1/gm node", w="96u", l="6u", ng="16")
+         note="plain Ib source, no cascode: drives a 1/gm node", w="96u", l="6u", ng="12")
 
 cell.mos("nmos", "M1", ["gn", "gn", "y", "vss"], LOOP, L1, gate="right", bulk="label",
          note="Rx 169k at 0.35 uA: wider grows C1 and C2, narrower closes the Y window", w="1.2u", l="10u")
