@@ -23,12 +23,11 @@ def window(setup, codes):
     vdd, vag = point["v(vdd)"][0].real, point["v(xdut.vag)"][0].real
 
     # At DC node m carries no current, so A's X current is zero and n rests at vagq. The input current
-    # then flows through B's Z, whose ratio kB = 2 leaves half of it in B's X, and m moves by Rx_B/kB
-    # times it. Where B's Y window ends, B can no
-    # longer take the current and n leaves its rest value.
+    # then flows through B's Z, whose ratio kB = 2 leaves half of it in B's X, and m moves by Rx_B/kB times
+    # it. Where B's Y window ends, B can no longer take the current and n leaves its rest value.
     # Past the window's edge the DC points need gmin stepping or worse, and some fall back to a transient
-    # op, so the sweep is sized from Rx_B to end at a swing of 300 mV either way, 100 mV past the row.
-    # A side that holds to the end reads about 300 mV, a bound.
+    # op, so the sweep is sized from the slope of m to end at a swing of 300 mV either way, 100 mV past the
+    # row. A side that holds to the end reads about 300 mV, a bound.
     name = f"slope_{codes.tag}"
     analysis = f".save v(xdut.m)\n.dc Iin1 {-SLOPE_SWEEP:g} {SLOPE_SWEEP:g} {SLOPE_SWEEP / 10:g}"
     slope = plot(simulate(setup, name, deck(setup, codes, analysis, title="Rx of conveyor B at DC")), "dc", name)

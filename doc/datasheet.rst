@@ -104,7 +104,7 @@ Operating conditions
      - 0.5 uA peak at most for the THD figure
 
 The benches trim and measure with a 10 MOhm, 1 pF driver, and the codes must be found with the part in its
-application. With the codes kept, the source bench changes only the driver (signoff run of commit 111aa6c,
+application. With the codes kept, the source bench changes only the driver (signoff run of commit 67a75e6,
 2026-12-25, five corners):
 
 .. list-table::
@@ -139,7 +139,7 @@ Characteristics
 The corners are tt (27 C, 3.3 V), slow_cold (ss, -20 C, 3.0 V), slow_hot (ss, 70 C, 3.0 V), fast_cold (ff,
 -20 C, 3.6 V) and fast_hot (ff, 70 C, 3.6 V), each with the codes that the tester's procedure finds there. The
 source column says where a figure comes from: extracted (the drawn core as extracted, with the rest of the
-macro from its schematics), schematic, or model. The figures come from the signoff run of commit 111aa6c
+macro from its schematics), schematic, or model. The figures come from the signoff run of commit 67a75e6
 (2026-12-25).
 
 .. list-table::
@@ -154,15 +154,15 @@ macro from its schematics), schematic, or model. The figures come from the signo
      - Limit
      - Source
    * - f0 after trim (kHz)
-     - 49.69
-     - 49.85
-     - 49.88
-     - 49.62
+     - 49.68
+     - 49.84
      - 49.87
+     - 49.61
+     - 49.85
      - 48.5 to 51.5
      - extracted
    * - Q
-     - 2.00
+     - 1.99
      - 1.84
      - 1.85
      - 2.16
@@ -170,31 +170,31 @@ macro from its schematics), schematic, or model. The figures come from the signo
      - 1.7 to 2.3
      - extracted
    * - Gain after trim (dB)
-     - -0.049
-     - +0.102
-     - -0.084
-     - -0.018
-     - +0.019
+     - -0.058
+     - +0.093
+     - -0.093
+     - -0.027
+     - +0.009
      - -0.5 to 0.5
      - extracted
    * - THD, 0.5 uA peak at 50 kHz (dB)
      - -49.1
-     - -53.9
+     - -53.8
      - -46.7
-     - -40.1
+     - -40.06
      - -44.6
      - -40 at most
      - extracted
    * - Selectivity, 50 kHz over 10 and 250 kHz (dB)
      - 19.6
-     - 19.0
+     - 18.9
      - 19.0
      - 20.3
      - 20.4
      - 15 at least
      - extracted
    * - Output noise, 1 Hz to 200 kHz (nA rms)
-     - 0.88
+     - 0.87
      - 0.99
      - 1.15
      - 0.66
@@ -202,9 +202,9 @@ macro from its schematics), schematic, or model. The figures come from the signo
      - 2 at most
      - extracted
    * - Ringing decay, 2nd to 7th cycle (dB)
-     - 63.9
-     - 67.6
-     - 67.9
+     - 64.0
+     - 67.7
+     - 68.0
      - 60.5
      - 59.7
      - 20 at least
@@ -226,11 +226,11 @@ macro from its schematics), schematic, or model. The figures come from the signo
      -
      - extracted
    * - Model f0 against the transistors (%)
-     - 0.085
-     - 0.067
-     - 0.066
-     - 0.088
-     - 0.088
+     - 0.086
+     - 0.069
+     - 0.068
+     - 0.089
+     - 0.090
      - 3 at most
      - model, extracted
    * - f0 drift, -20 to 70 C, codes trimmed at 27 C (%)
@@ -250,8 +250,8 @@ macro from its schematics), schematic, or model. The figures come from the signo
      -
      - model
 
-THD at fast_cold has 0.1 dB of margin. The N-P balance of the translinear loop drifts by about 1.6% from
--20 to 70 C, and the PMOS loop width that keeps the symmetry row at fast_hot leaves fast_cold at -40.1 dB.
+THD at fast_cold has 0.06 dB of margin. The N-P balance of the translinear loop drifts by about 1.6% from
+-20 to 70 C, and the PMOS loop width that keeps the symmetry row at fast_hot leaves fast_cold at -40.06 dB.
 The noise is integrated from 1 Hz, which holds the specification's band of 1 to 200 kHz and its flicker
 part, so the figure is an upper bound.
 
@@ -259,7 +259,7 @@ Supply current
 ~~~~~~~~~~~~~~
 
 The supply current at tt is 6.81 uA on the extracted core (limit 40 uA), iref not counted. By branch, from an
-idle transient with a supply source per block (``make branches``, commit 111aa6c, 2026-12-25, schematic
+idle transient with a supply source per block (``make branches``, commit 67a75e6, 2026-12-25, schematic
 cells, codes r22 g9 s+1):
 
 .. list-table::
@@ -289,7 +289,7 @@ cells, codes r22 g9 s+1):
 Matching
 --------
 
-From the signoff runs of commit 111aa6c (2026-12-25), 30 mismatch samples at tt.
+From the signoff runs of commit 67a75e6 (2026-12-25), 30 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -299,19 +299,19 @@ From the signoff runs of commit 111aa6c (2026-12-25), 30 mismatch samples at tt.
      - Limit
      - Source
    * - Output offset after trim
-     - 0.93 nA at most
+     - 0.91 nA at most
      - 3 nA
      - extracted
    * - Output offset before trim
-     - mean +1.3 nA, sigma 10.9 nA, 23.9 nA at most
+     - mean -2.2 nA, sigma 10.0 nA, 21.1 nA at most
      - reported
      - extracted
    * - f0, Q and gain after trim
-     - 49.68 to 50.27 kHz, 1.96 to 2.03, -0.112 to +0.094 dB
+     - 49.68 to 50.33 kHz, 1.96 to 2.03, -0.102 to +0.102 dB
      - as above
      - extracted
    * - Gain codes found
-     - 5 to 7
+     - 6 to 7
      - 2 spare each side
      - extracted
    * - Rx DAC DNL
@@ -323,7 +323,7 @@ From the signoff runs of commit 111aa6c (2026-12-25), 30 mismatch samples at tt.
      - 0.5 LSB
      - schematic
    * - Rx of A against Rx of B
-     - -2.07 to +2.50%
+     - -2.10 to +1.30%
      - reported
      - extracted
    * - Trim yield, 2000 draws at each corner
@@ -331,7 +331,7 @@ From the signoff runs of commit 111aa6c (2026-12-25), 30 mismatch samples at tt.
      - 99% at least (stretch)
      - model
 
-The offset range of 31 steps of 1.95 nA (60.5 nA full scale at tt) covers the untrimmed spread with 5.4 sigma
+The offset range of 31 steps of 1.95 nA (60.5 nA full scale at tt) covers the untrimmed spread with 5.8 sigma
 to spare. Without mismatch, Rx of conveyor A lies within 0.42% of Rx of conveyor B at every corner on the drawn
 core (row ``rx_match`` of ``signoff/core.toml``). The spread of the Rx ratio over the samples moves Q by half
 as much, which the Q column above holds.
@@ -361,7 +361,7 @@ Trim
 
 The tester trims in the order Rx, gain, offset, because each later code barely moves the figures set before
 it. Over the five corners one gain step moves f0 by 0.008% at most, and one Rx step moves the gain by
-0.020 to 0.029 dB (signoff run of commit 111aa6c). The procedure is:
+0.020 to 0.029 dB (signoff run of commit 67a75e6). The procedure is:
 
 1. Measure the AC response at Rx code 22 and at a second code that the measured f0 predicts, fit the
    exponent of f0 against the loop bias, then step one code at a time from the predicted code until 50 kHz
@@ -383,32 +383,32 @@ Curves
 .. image:: response.png
 
 The trimmed response at each corner, with the codes found there (``make plots``, extracted core, commit
-bbb928e, 2026-12-25).
+67a75e6, 2026-12-25).
 
 .. image:: f0_rx.png
 
-f0 against the Rx code at tt, gain code 8 and offset code 0 (``make plots``, extracted core, commit bbb928e,
+f0 against the Rx code at tt, gain code 8 and offset code 0 (``make plots``, extracted core, commit 67a75e6,
 2026-12-25). The code range spans 31.3 to 72.6 kHz at tt.
 
 .. image:: noise.png
 
 The output noise current density into the load at tt at the trimmed codes r23 g6 s+1 (``make plots``,
-extracted core, commit bbb928e, 2026-12-25), 0.875 nA rms from 1 Hz to 200 kHz. The peak at f0 is the noise
+extracted core, commit 67a75e6, 2026-12-25), 0.875 nA rms from 1 Hz to 200 kHz. The peak at f0 is the noise
 of conveyor B and of the input node shaped by the band-pass.
 
 Layout
 ------
 
-The core (conveyors A and B, B's second Z copy and the gain mirror) is 220.4 um x 67.8 um (14,938 um², aspect
-3.25 to 1). Conveyor A lies above the shared vss tie and conveyor B, mirrored, below it. Each conveyor has
-its NMOS and PMOS bias rows of 6u/6u fingers and the translinear loop in a band of its own, and its Z-mirror
-rows of 0.3u/5u fingers between them. The gain copy's fixed fingers and segments sit in A's Z-mirror rows,
-and the second Z copy in B's, interleaved so that each copy shares the centroid of the mirror that it copies
-(0.013 um at most, ``signoff/core.toml``), with dummies at the row ends. A's gain switches sit in four lanes
-right of its finger rows.
+The core (conveyors A and B, B's second Z copy and the gain mirror) is 202.0 um x 71.8 um (14,499 um², aspect
+2.82 to 1). Conveyor A lies above the shared vss tie and conveyor B, mirrored, below it. Each conveyor has a
+PMOS bias row of 8u/6u fingers (MB3 and MB4) with M2 and M4 at its end, an NMOS bias row of 6u/6u fingers
+with M1, M3 and their cascodes at its end, and its Z-mirror rows of 0.3u/5u fingers between them. The gain
+copy's fixed fingers and segments sit in A's Z-mirror rows, and the second Z copy in B's, interleaved so that
+each copy shares the centroid of the mirror that it copies (0.013 um at most, ``signoff/core.toml``), with
+dummies at the row ends. A's gain switches sit in two small blocks at the seam, right of the loop devices.
 
 C1, C2, the lead resistor, the bias distributor and both DACs stay outside the core and are not drawn yet.
-Their areas are estimated from the netlists (``make area``, commit 111aa6c, 2026-12-25): gate area times 3.0
+Their areas are estimated from the netlists (``make area``, commit 67a75e6, 2026-12-25): gate area times 3.0
 for MOS, 1.3 for the MOS capacitor of the quiet tap, 2.0 for resistors and 1.05 for MIM.
 
 .. list-table::
@@ -418,7 +418,7 @@ for MOS, 1.3 for the MOS capacitor of the quiet tap, 2.0 for resistors and 1.05 
      - Area (um²)
      - Source
    * - Core
-     - 14,938
+     - 14,499
      - drawn, ``signoff/core.toml``
    * - C1 and C2, nine 63.8 um units
      - 38,466
@@ -436,10 +436,10 @@ for MOS, 1.3 for the MOS capacitor of the quiet tap, 2.0 for resistors and 1.05 
      - 150
      - estimated
    * - Blocks side by side
-     - 71,482
+     - 71,043
      -
    * - Macro, bias distributor and DACs under the MIM array
-     - 53,591
+     - 53,152
      - budget 65,000
 
 The bias distributor and the DACs are static and can be wired on Metal1 to Metal4, so they are placed under

@@ -197,7 +197,7 @@ Review of the signed-off macro
 
 The first signed-off macro met every locked row on the extracted core. Its review worked single benches at
 single corners on the clean-clone run of commit 021b15c and found the cases below. The fixes are carried by
-the revision for area and current, and unless a run is named, the figures come from the signoff run of commit 111aa6c (2026-12-25), whose whole-filter benches simulate the extracted core.
+the revision for area and current, and unless a run is named, the figures come from the signoff run of commit 67a75e6 (2026-12-25), whose whole-filter benches simulate the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ the revision for area and current, and unless a run is named, the figures come f
      - The swing rule of the revision (n Vx at most Vov/2 at the lowest trimmed Ib), identical conveyors
        and the PMOS loop devices at 5.5u, which splits the N-P drift between -20 and 70 C. The symmetry
        and class-AB rows are judged at the Ib where Rx meets the trimmed Rx at each corner. THD is
-       -49.1 dB at tt and -40.1 dB at fast_cold, the worst corner, with -53.9, -46.7 and -44.6 dB at
+       -49.1 dB at tt and -40.06 dB at fast_cold, the worst corner, with -53.8, -46.7 and -44.6 dB at
        slow_cold, slow_hot and fast_hot.
      - rows ``thd`` (tt) and ``thd_corners`` (every corner, extracted core), ``cccii_symmetry``,
        ``cccii_ab_share``
@@ -233,11 +233,11 @@ the revision for area and current, and unless a run is named, the figures come f
      - The core was a 733.6 by 99.4 um strip (7.4 to 1) with a fifth of it empty, 86% of its gate area in
        the 0.5 uA bias sources.
      - serious
-     - Bias sources sized for 0.35 uA and a 12 nA offset sigma, the gain switches beside A's finger rows,
-       and the two conveyors sharing their vss tie. The core measures 220.4 by 67.8 um (14,938 um²) with no empty quadrant. The aspect of 3 to 1 is not reached, because
-       the 6u/6u bias rows are 216 to 217 um long and folding them grows the core past 15,000 um².
-     - goal ``core.area_um2`` and row ``aspect`` (open, ``signoff/pending``) of ``signoff/core.toml``;
-       ``doc/core_layout.png``
+     - Bias sources sized for 0.35 uA and a 12 nA offset sigma, the PMOS bias devices as 8u fingers, the
+       loop devices split between the two bias bands, the gain switches at the seam, and the two
+       conveyors sharing their vss tie. The core measures 202.0 by 71.8 um (14,499 um², 2.82 to 1) with
+       no empty quadrant (signoff run of commit 67a75e6).
+     - goal ``core.area_um2`` and row ``aspect`` of ``signoff/core.toml``; ``doc/core_layout.png``
    * - L4
      - DNL was read without mismatch on identical unit cells, rx_match compared a mirrored layout with
        itself, and the driver limits of the datasheet sat on the edges of the source rows.
@@ -248,7 +248,7 @@ the revision for area and current, and unless a run is named, the figures come f
        0.72% at most (row 1%). At 3.5 MOhm (20 Rx_A) the gain moves by 0.317 dB, over the row. The gain step stays at 2.92% against 3%, because it is half a finger over 17 fixed
        fingers, a ratio of counts.
      - rows ``rx_dnl_mismatch``, ``ofs_dnl_mismatch``, ``source_resistance``, ``source_capacitance``;
-       stretch row ``rx_match_mismatch`` of ``signoff/core.toml``
+       stretch row ``rx_match_mismatch`` of ``signoff/core.toml`` (-2.10 to +1.30%)
 
 Review of the revision for area and current
 -------------------------------------------
@@ -283,7 +283,7 @@ first draft set the swing at N and M to 125 mV, Rx_A to 250 kOhm with Ib near 0.
    * - V3
      - kA below 1 multiplies every DC and noise current at M by 1/kA on its way to iout.
      - serious
-     - kA stays 1. The untrimmed offset over the 30 samples is +1.3 nA on average with a sigma of 10.9 nA and 23.9 nA at most, inside the offset DAC's
+     - kA stays 1. The untrimmed offset over the 30 samples is -2.2 nA on average with a sigma of 10.0 nA and 21.1 nA at most, inside the offset DAC's
        60.5 nA with five sigma to spare.
      - row ``offset`` (30 samples), stretch row ``offset_untrimmed``; ``noise``
    * - V4
@@ -308,7 +308,7 @@ first draft set the swing at N and M to 125 mV, Rx_A to 250 kOhm with Ib near 0.
 Conveyor figures
 ----------------
 
-Bench ``cccii`` in the signoff run of commit 111aa6c (2026-12-25), Ib from a source of 1 GOhm and 0.1 pF,
+Bench ``cccii`` in the signoff run of commit 67a75e6 (2026-12-25), Ib from a source of 1 GOhm and 0.1 pF,
 Y and X on 0.435 vdd. The trimmed Ib is the loop bias at which Rx meets the Rx that the trim selects at the
 corner, and the symmetry and class-AB share are read there at 0.5 uA peak. The Y window is read with Ib at
 0.69 uA, the top Rx code. In the whole filter the operating bench reads the Y room of conveyor B at Rx codes
@@ -360,4 +360,4 @@ corner, and the symmetry and class-AB share are read there at 0.5 uA peak. The Y
      - 0.379
      - 586 / 580
 
-The same run gives THD -49.1 dB at tt and an untrimmed offset sigma of 10.9 nA over 30 samples.
+The same run gives THD -49.1 dB at tt and an untrimmed offset sigma of 10.0 nA over 30 samples.

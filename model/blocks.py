@@ -188,27 +188,26 @@ def bias(blocks, tag, temperature, noise_runs=True):
     low, high, step = BIAS_SWEEP
     parameters = {"ib_ref": (low + high) / 2, "ib_low": low, "ib_high": high, "ib_step": step,
                   "noise_runs": int(noise_runs)}
-    folder = blocks.run(tag, "model_bias", parameters, temperature=temperature)
-    sweep = blocks.plot(folder, "bias_dc.raw")
-    order = np.argsort(sweep.scale.real)
-    sink = sweep.scale.real[order]
-    if sink.size < 4 or np.any(np.diff(sink) <= 0):
-        raise ModelError(f"the bias_dist sweep in {folder} has {sink.size} points, not a sweep")
     vdd = blocks_vdd(blocks)
-    alive(vector(sweep, "v(vag)").real, vector(sweep, "v(vagq)").real, vdd, f"the bias_dist sweep in {folder}")
-    point = blocks.plot(folder, "bias_op.raw")
-    try:
-        alive(vector(point, "v(vag)").real, vector(point, "v(vagq)").real, vdd, f"the bias_dist AC runs in {folder}")
-    except ModelError:
-        # Newton misses the op of the AC runs at some corners, and the transient-op fallback stops short of the
-        # live point. The live sweep's node voltages at the middle of the sweep then seed a second run.
-        folder = blocks.run(tag, "model_bias", parameters, extra=seed_nodes(sweep, sweep.scale.size // 2),
-                            temperature=temperature)
+    seed = ""
+    while True:
+        folder = blocks.run(tag, "model_bias", parameters, extra=seed, temperature=temperature)
         sweep = blocks.plot(folder, "bias_dc.raw")
         order = np.argsort(sweep.scale.real)
-        point = blocks.plot(folder, "bias_op.raw")
+        sink = sweep.scale.real[order]
+        if sink.size < 4 or np.any(np.diff(sink) <= 0):
+            raise ModelError(f"the bias_dist sweep in {folder} has {sink.size} points, not a sweep")
         alive(vector(sweep, "v(vag)").real, vector(sweep, "v(vagq)").real, vdd, f"the bias_dist sweep in {folder}")
-        alive(vector(point, "v(vag)").real, vector(point, "v(vagq)").real, vdd, f"the bias_dist AC runs in {folder}")
+        point = blocks.plot(folder, "bias_op.raw")
+        try:
+            alive(vector(point, "v(vag)").real, vector(point, "v(vagq)").real, vdd, f"the bias_dist AC runs in {folder}")
+            break
+        except ModelError:
+            if seed:
+                raise
+        # Newton misses the op of the AC runs at some corners, and the transient-op fallback stops short of the
+        # live point. The live sweep's node voltages at the middle of the sweep then seed a second run.
+        seed = seed_nodes(sweep, sweep.scale.size // 2)
     ac = blocks.plot(folder, "bias_ac.raw")
     frequency, impedance = ac.scale.real, vector(ac, "v(vag)")
     quiet = blocks.plot(folder, "bias_acq.raw")

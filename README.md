@@ -31,11 +31,11 @@ code adds a DC current at the output.
 The core (conveyors A and B, B's second Z copy and the gain mirror) is drawn in `layout/core.tcl` and signed
 off on its own by `signoff/core.toml`: KLayout DRC clean, LVS matched, C-only extraction, the project's LU.b
 and wide-metal checks at zero, Rx of A within 0.42% of Rx of B at every corner, and the gain copy and the
-second Z copy within 0.013 um of the centroids of the mirrors that they copy. It measures 220.4 by 67.8 um
-(14,938 um²). Its aspect of 3.25 to 1 misses the 3 to 1 of the revision and stands in `signoff/pending`, so
-that configuration ends in SIGNOFF OPEN (signoff run of commit 111aa6c, 2026-12-25).
+second Z copy within 0.013 um of the centroids of the mirrors that they copy. It measures 202.0 by 71.8 um
+(14,499 um², 2.82 to 1), and that configuration ends in SIGNOFF PASS with nothing pending (signoff run of
+commit 67a75e6, 2026-12-25).
 
-The filter's table comes from `signoff run signoff/medtrimfilter.toml` on commit 111aa6c (2026-12-25), which
+The filter's table comes from `signoff run signoff/medtrimfilter.toml` on commit 67a75e6 (2026-12-25), which
 ended in SIGNOFF PASS with every row met, the stretch rows printed and both planted faults caught. Its
 whole-filter benches (trim, function, thd, noise, supply, stability, source, startup, operating, model)
 simulate the core as Magic extracts it from the layout, with its parallel fingers merged into devices with m
@@ -47,28 +47,28 @@ its terms from block runs at the same corner and is compared with one whole-filt
 
 | Row | Limit | Range over the corners | Worst at |
 |---|---|---|---|
-| f0 after trim | 48.5 to 51.5 kHz | 49.62 to 49.88 kHz | fast_cold |
+| f0 after trim | 48.5 to 51.5 kHz | 49.61 to 49.87 kHz | fast_cold |
 | Q | 1.7 to 2.3 | 1.84 to 2.17 | fast_hot |
-| passband gain after trim | -0.5 to 0.5 dB | -0.084 to +0.102 dB | slow_cold |
-| output offset after trim, 30 samples | 3 nA at most | 0.93 nA | tt sample 3 |
-| output offset before trim (reported) | none | mean +1.3 nA, sigma 10.9 nA, 23.9 nA at most | tt, 30 samples |
-| f0, Q and gain after trim, 30 samples | as above | 49.68 to 50.27 kHz, 1.96 to 2.03, -0.112 to +0.094 dB | tt |
+| passband gain after trim | -0.5 to 0.5 dB | -0.093 to +0.093 dB | slow_cold |
+| output offset after trim, 30 samples | 3 nA at most | 0.91 nA | tt sample 29 |
+| output offset before trim (reported) | none | mean -2.2 nA, sigma 10.0 nA, 21.1 nA at most | tt, 30 samples |
+| f0, Q and gain after trim, 30 samples | as above | 49.68 to 50.33 kHz, 1.96 to 2.03, -0.102 to +0.102 dB | tt |
 | THD, 0.5 uA peak at 50 kHz | -40 dB at most | -49.1 dB | tt |
-| THD at the codes found at each corner (thd_corners) | -40 dB at most | -53.9 to -40.1 dB | fast_cold |
+| THD at the codes found at each corner (thd_corners) | -40 dB at most | -53.8 to -40.06 dB | fast_cold |
 | output noise, 1 Hz to 200 kHz (holds the 1 to 200 kHz band) | 2 nA rms at most | 0.66 to 1.15 nA | slow_hot |
 | supply current | 40 uA at most | 6.81 uA | tt |
-| selectivity (function_tt, function) | 15 dB at least | 18.95 to 20.37 dB | slow_cold |
-| ringing decay after a step | 20 dB at least | 59.7 to 67.9 dB | fast_hot |
+| selectivity (function_tt, function) | 15 dB at least | 18.95 to 20.36 dB | slow_cold |
+| ringing decay after a step | 20 dB at least | 59.7 to 68.0 dB | fast_hot |
 | start-up to vag within 1% and iout within 3 nA | 1000 us at most | 183 to 238 us | slow_cold |
 | vag in the whole filter, Rx codes 0 and 63 | 0.42 to 0.45 vdd | 0.435 to 0.443 vdd | slow_cold |
 | Y room of conveyor B below and above vag, Rx codes 0 and 63 | 200 mV at least | 212 mV and 205 mV at least | slow_cold, slow_hot |
 | class-AB share left at 0.5 uA peak and the trimmed Ib | 0.25 at least | 0.263 to 0.543 | fast_cold |
-| model f0 against the extracted core | 3% at most | 0.066 to 0.088% | fast_hot |
+| model f0 against the extracted core | 3% at most | 0.068 to 0.090% | fast_hot |
 | model f0 drift, -20 to 70 C, codes trimmed at 27 C (stretch) | 15% at most | 6.95 to 7.06% | fast_cold |
 | model trim yield, 2000 draws (stretch) | 99% at least | 100% | every corner |
 
-The gain codes found are 3 to 10 of 0 to 15 over the corners and 5 to 7 over the 30 samples, which leaves
-at least three codes on each side. THD at fast_cold, -40.1 dB, has 0.1 dB of margin: the N-P balance of the
+The gain codes found are 3 to 10 of 0 to 15 over the corners and 6 to 7 over the 30 samples, which leaves
+at least three codes on each side. THD at fast_cold, -40.06 dB, has 0.06 dB of margin: the N-P balance of the
 translinear loop drifts by 1.6% from -20 to 70 C, and the loop width that meets the symmetry row at fast_hot
 leaves fast_cold at this figure (`doc/failures.rst`). The mean, sigma and maximum of the untrimmed offset
 are read from the 30 trim runs of that signoff run at offset code 0.
@@ -77,7 +77,7 @@ are read from the 30 trim runs of that signoff run at offset code 0.
 
 `make branches` (`bench/branches.py`) runs the trimmed filter at tt with each block on a supply source of its
 own and reads the idle current after 1 ms. The DACs' reference and output currents, which the bias
-distributor's mirrors deliver, are counted in the DAC that sinks them. Run on commit 111aa6c (2026-12-25),
+distributor's mirrors deliver, are counted in the DAC that sinks them. Run on commit 67a75e6 (2026-12-25),
 schematic cells, codes r22 g9 s+1, against the revision's budget of 8 uA:
 
 | Branch | Current (uA) |
@@ -99,23 +99,23 @@ The supply row of the sign-off, on the extracted core with its own trim at tt, r
 `make area` (`bench/area.py`) adds the drawn core from the sign-off's report, C1, C2 and the lead resistor
 from the top-level netlist, and the undrawn blocks from their gate, resistor and MIM areas times a layout
 factor: 3.0 for MOS (the drawn core's box over its gate area), 1.3 for the MOS capacitor of the quiet tap,
-2.0 for resistors and 1.05 for MIM (a 63.8 um unit on a 65.2 um pitch). Run on commit 111aa6c (2026-12-25):
+2.0 for resistors and 1.05 for MIM (a 63.8 um unit on a 65.2 um pitch). Run on commit 67a75e6 (2026-12-25):
 
 | Block | Gate (um²) | MOS capacitor (um²) | Resistor (um²) | MIM (um²) | Area (um²) | Source |
 |---|---|---|---|---|---|---|
 | bias distributor and vag driver | 713 | 2,000 | 2,300 | 36 | 9,378 | estimated |
 | Rx DAC | 1,356 | | | | 4,066 | estimated |
 | offset DAC | 1,495 | | | | 4,484 | estimated |
-| core | | | | | 14,938 | drawn, signoff/core.toml |
+| core | | | | | 14,499 | drawn, signoff/core.toml |
 | C1 and C2 | | | | 36,634 | 38,466 | estimated |
 | lead resistor | | | 75 | | 150 | estimated |
-| blocks side by side | | | | | 71,482 | |
-| whole macro, bias distributor and DACs under the MIM array | | | | | 53,591 | budget 65,000 |
+| blocks side by side | | | | | 71,043 | |
+| whole macro, bias distributor and DACs under the MIM array | | | | | 53,152 | budget 65,000 |
 
-Side by side the blocks take 71,500 um², over the budget of 0.065 mm². The bias distributor and both DACs
+Side by side the blocks take 71,000 um², over the budget of 0.065 mm². The bias distributor and both DACs
 are static and can be wired on Metal1 to Metal4, so the floorplan puts them under the MIM array, whose
 Metal5 plates sit on vss and shield them. The compensation MIM of the vag driver stays beside the array, and
-the core, which uses Metal5 for its vdd return, sits beside it. The macro is then estimated at 53,600 um².
+the core, which uses Metal5 for its vdd return, sits beside it. The macro is then estimated at 53,200 um².
 The blocks outside the core are not drawn yet, so this figure is an estimate until they are.
 
 ## Use
