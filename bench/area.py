@@ -12,8 +12,8 @@ BUDGET_UM2 = 65000
 # LAYOUT FACTORS
 # An undrawn block is its gate, resistor and capacitor area times these. The MOS factor is near that of the
 # drawn core (its bounding box over its gate area). A MOS capacitor (drain, source and bulk on one net) is one
-# plate of long fingers with contacts between them, about 1.3 times its gate. The MIM factor takes a 63.8 um
-# unit to a 65.2 um pitch (0.6 um MIM space and 0.6 um Metal5 enclosure each side); the units are joined on
+# plate of long fingers with contacts between them, about 1.3 times its gate. The MIM factor takes a 63.7 um
+# unit to a 65.1 um pitch (0.6 um MIM space and 0.6 um Metal5 enclosure each side); the units are joined on
 # Metal5 and TopMetal1 over the array.
 MOS_FACTOR = 3.0
 MOSCAP_FACTOR = 1.3

@@ -48,7 +48,7 @@ xwindow vdd 0 ib4 yw xw agnd mp4 mn4 cccii
 
 * ONE MIM UNIT OF C1 AND C2
 vcap cap 0 dc 0 ac 1
-xunit cap 0 cap_cmim w=63.8u l=63.8u
+xunit cap 0 cap_cmim w=63.7u l=63.7u
 
 .control
 ac lin 1 50k 50k

@@ -24,15 +24,20 @@ def check_netlist():
         raise LayoutError(f"{name}: no subcircuit {TOP}")
 
 
-def main():
+def command(name, measure, write):
+    """A layout bench: the figures that measure reads from the core's GDS, printed by write."""
     try:
         check_netlist()
-        figures = measure_file(CORE, TOP)
+        figures = measure(CORE, TOP)
     except LayoutError as error:
-        print(f"rules: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(report(figures))
+    sys.stdout.write(write(figures))
     return 0
+
+
+def main():
+    return command("rules", measure_file, report)
 
 
 if __name__ == "__main__":

@@ -114,8 +114,10 @@ PMOS loop device widened for symmetry
    and 70 C: -44.4 dB at fast_cold and -49.6 dB at tt (bench thd, schematic core, 2026-12-24).
 
 MIM units under the 55 pF budget
-   The 70.7u units of 7.5 pF gave no count near C1 = 2 C2 = 36.6 pF. The units are 63.8u x 63.8u
-   (6.1 pF), six for C1 and three for C2, so Q rests on a unit count.
+   The 70.7u units of 7.5 pF gave no count near C1 = 2 C2 = 36.6 pF. Units of 63.8u x 63.8u, six for C1
+   and three for C2, read 6.116 pF each with their fringe (bench cccii, tt, 2026-12-25), 55.04 pF in all,
+   just over the 55 pF budget. The units are 63.7u x 63.7u, 6.097 pF each and 54.87 pF in all, and Q still
+   rests on a unit count.
 
 THD at fast_cold against the symmetry row
    With the 5.6u PMOS loop devices the whole filter gave -39.3 dB at fast_cold (H2 -39.5 dB), on the

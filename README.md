@@ -62,7 +62,7 @@ its terms from block runs at the same corner and is compared with one whole-filt
 | start-up to vag within 1% and iout within 3 nA | 1000 us at most | 183 to 238 us | slow_cold |
 | vag in the whole filter, Rx codes 0 and 63 | 0.42 to 0.45 vdd | 0.435 to 0.443 vdd | slow_cold |
 | Y room of conveyor B below and above vag, Rx codes 0 and 63 | 200 mV at least | 212 mV and 205 mV at least | slow_cold, slow_hot |
-| class-AB share left at 0.5 uA peak and the trimmed Ib | 0.25 at least | 0.263 to 0.543 | fast_cold |
+| class-AB share left at 0.5 uA peak and the trimmed Ib (bench cccii, schematic) | 0.25 at least | 0.263 to 0.543 | fast_cold |
 | model f0 against the extracted core | 3% at most | 0.068 to 0.090% | fast_hot |
 | model f0 drift, -20 to 70 C, codes trimmed at 27 C (stretch) | 15% at most | 6.95 to 7.06% | fast_cold |
 | model trim yield, 2000 draws (stretch) | 99% at least | 100% | every corner |
@@ -72,6 +72,18 @@ at least three codes on each side. THD at fast_cold, -40.06 dB, has 0.06 dB of m
 translinear loop drifts by 1.6% from -20 to 70 C, and the loop width that meets the symmetry row at fast_hot
 leaves fast_cold at this figure (`doc/failures.rst`). The mean, sigma and maximum of the untrimmed offset
 are read from the 30 trim runs of that signoff run at offset code 0.
+
+### Budgets of the revision
+
+| Budget | Limit | Figure | Run |
+|---|---|---|---|
+| supply current at tt, iref not counted | 8 uA at most | 6.81 uA | signoff run of 67a75e6, extracted core |
+| C1 + C2 | 55 pF at most | 54.9 pF, nine units of 6.12 pF at tt | bench cccii (unit), signoff run of 67a75e6 |
+| THD at tt | -45 dB (aim) | -49.1 dB | signoff run of 67a75e6, extracted core |
+| THD at slow_cold, slow_hot, fast_cold, fast_hot | -40 dB at most | -53.8, -46.7, -40.06, -44.6 dB | signoff run of 67a75e6, extracted core |
+| untrimmed offset sigma, 30 samples | 12 nA at most | 10.0 nA | signoff run of 67a75e6, extracted core |
+| core area and aspect | 15,000 um², 3 to 1 | 14,499 um², 2.82 to 1 | signoff run of signoff/core.toml, 67a75e6 |
+| whole macro | 65,000 um² | 53,152 um² estimated | make area, 67a75e6 |
 
 ### Supply current by branch
 
