@@ -10,7 +10,7 @@ Function
 --------
 
 Two second-generation current-controlled conveyors (CCCII) form a gm-C two-integrator loop on cap_cmim,
-C1 = 36.6 pF (six 6.1 pF units) at node N and C2 = 18.3 pF (three units) at node M. The X port of each
+C1 = 36.6 pF (six 6.1 pF units of 63.7 um) at node N and C2 = 18.3 pF (three units) at node M. The X port of each
 conveyor is a mixed translinear loop, so Rx = 1/(n gm_n + gm_p) goes nearly as one over the square root of
 the loop bias Ib. Conveyor A damps N through its Rx and charges C2 from its Z output. Conveyor B turns the
 voltage at M back into a current into N, through its own Z mirrors and a second copy of them, so its Z ratio
@@ -104,7 +104,7 @@ Operating conditions
      - 0.5 uA peak at most for the THD figure
 
 The benches trim and measure with a 10 MOhm, 1 pF driver, and the codes must be found with the part in its
-application. With the codes kept, the source bench changes only the driver (signoff run of commit 67a75e6,
+application. With the codes kept, the source bench changes only the driver (signoff run of commit 7cf8618,
 2026-12-25, five corners):
 
 .. list-table::
@@ -127,7 +127,7 @@ application. With the codes kept, the source bench changes only the driver (sign
      - recorded
      -
    * - 10 MOhm, 2 pF
-     - f0 -1.18 to -1.42%
+     - f0 -1.19 to -1.42%
      - recorded
      -
 
@@ -139,7 +139,7 @@ Characteristics
 The corners are tt (27 C, 3.3 V), slow_cold (ss, -20 C, 3.0 V), slow_hot (ss, 70 C, 3.0 V), fast_cold (ff,
 -20 C, 3.6 V) and fast_hot (ff, 70 C, 3.6 V), each with the codes that the tester's procedure finds there. The
 source column says where a figure comes from: extracted (the drawn core as extracted, with the rest of the
-macro from its schematics), schematic, or model. The figures come from the signoff run of commit 67a75e6
+macro from its schematics), schematic, or model. The figures come from the signoff run of commit 7cf8618
 (2026-12-25).
 
 .. list-table::
@@ -154,15 +154,15 @@ macro from its schematics), schematic, or model. The figures come from the signo
      - Limit
      - Source
    * - f0 after trim (kHz)
-     - 49.68
-     - 49.84
-     - 49.87
-     - 49.61
-     - 49.85
+     - 49.83
+     - 49.99
+     - 50.02
+     - 49.76
+     - 50.00
      - 48.5 to 51.5
      - extracted
    * - Q
-     - 1.99
+     - 2.00
      - 1.84
      - 1.85
      - 2.16
@@ -170,24 +170,24 @@ macro from its schematics), schematic, or model. The figures come from the signo
      - 1.7 to 2.3
      - extracted
    * - Gain after trim (dB)
-     - -0.058
-     - +0.093
-     - -0.093
-     - -0.027
-     - +0.009
+     - -0.051
+     - +0.099
+     - -0.087
+     - -0.019
+     - +0.018
      - -0.5 to 0.5
      - extracted
    * - THD, 0.5 uA peak at 50 kHz (dB)
      - -49.1
      - -53.8
      - -46.7
-     - -40.06
+     - -40.02
      - -44.6
      - -40 at most
      - extracted
    * - Selectivity, 50 kHz over 10 and 250 kHz (dB)
      - 19.6
-     - 18.9
+     - 19.0
      - 19.0
      - 20.3
      - 20.4
@@ -202,9 +202,9 @@ macro from its schematics), schematic, or model. The figures come from the signo
      - 2 at most
      - extracted
    * - Ringing decay, 2nd to 7th cycle (dB)
-     - 64.0
+     - 63.9
      - 67.7
-     - 68.0
+     - 67.9
      - 60.5
      - 59.7
      - 20 at least
@@ -226,10 +226,10 @@ macro from its schematics), schematic, or model. The figures come from the signo
      -
      - extracted
    * - Model f0 against the transistors (%)
-     - 0.086
+     - 0.081
      - 0.069
      - 0.068
-     - 0.089
+     - 0.086
      - 0.090
      - 3 at most
      - model, extracted
@@ -242,7 +242,7 @@ macro from its schematics), schematic, or model. The figures come from the signo
      - 15 at most (stretch)
      - model
    * - Output noise by path, 1 Hz to 200 kHz (nA rms)
-     - 0.87
+     - 0.85
      - 0.96
      - 1.14
      - 0.63
@@ -250,8 +250,8 @@ macro from its schematics), schematic, or model. The figures come from the signo
      -
      - model
 
-THD at fast_cold has 0.06 dB of margin. The N-P balance of the translinear loop drifts by about 1.6% from
--20 to 70 C, and the PMOS loop width that keeps the symmetry row at fast_hot leaves fast_cold at -40.06 dB.
+THD at fast_cold has 0.02 dB of margin. The N-P balance of the translinear loop drifts by about 1.6% from
+-20 to 70 C, and the PMOS loop width that keeps the symmetry row at fast_hot leaves fast_cold at -40.02 dB.
 The noise is integrated from 1 Hz, which holds the specification's band of 1 to 200 kHz and its flicker
 part, so the figure is an upper bound.
 
@@ -289,7 +289,7 @@ cells, codes r22 g9 s+1):
 Matching
 --------
 
-From the signoff runs of commit 67a75e6 (2026-12-25), 30 mismatch samples at tt.
+From the signoff runs of commit 7cf8618 (2026-12-25), 30 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -299,15 +299,15 @@ From the signoff runs of commit 67a75e6 (2026-12-25), 30 mismatch samples at tt.
      - Limit
      - Source
    * - Output offset after trim
-     - 0.91 nA at most
+     - 1.00 nA at most
      - 3 nA
      - extracted
    * - Output offset before trim
-     - mean -2.2 nA, sigma 10.0 nA, 21.1 nA at most
+     - mean -2.25 nA, sigma 9.99 nA, 21.1 nA at most
      - reported
      - extracted
    * - f0, Q and gain after trim
-     - 49.68 to 50.33 kHz, 1.96 to 2.03, -0.102 to +0.102 dB
+     - 49.66 to 50.38 kHz, 1.96 to 2.03, -0.107 to +0.109 dB
      - as above
      - extracted
    * - Gain codes found
@@ -361,7 +361,7 @@ Trim
 
 The tester trims in the order Rx, gain, offset, because each later code barely moves the figures set before
 it. Over the five corners one gain step moves f0 by 0.008% at most, and one Rx step moves the gain by
-0.020 to 0.029 dB (signoff run of commit 67a75e6). The procedure is:
+0.020 to 0.029 dB (signoff run of commit 7cf8618). The procedure is:
 
 1. Measure the AC response at Rx code 22 and at a second code that the measured f0 predicts, fit the
    exponent of f0 against the loop bias, then step one code at a time from the predicted code until 50 kHz
@@ -408,7 +408,7 @@ each copy shares the centroid of the mirror that it copies (0.013 um at most, ``
 dummies at the row ends. A's gain switches sit in two small blocks at the seam, right of the loop devices.
 
 C1, C2, the lead resistor, the bias distributor and both DACs stay outside the core and are not drawn yet.
-Their areas are estimated from the netlists (``make area``, commit 67a75e6, 2026-12-25): gate area times 3.0
+Their areas are estimated from the netlists (``make area``, commit 7cf8618, 2026-12-25): gate area times 3.0
 for MOS, 1.3 for the MOS capacitor of the quiet tap, 2.0 for resistors and 1.05 for MIM.
 
 .. list-table::
@@ -420,8 +420,8 @@ for MOS, 1.3 for the MOS capacitor of the quiet tap, 2.0 for resistors and 1.05 
    * - Core
      - 14,499
      - drawn, ``signoff/core.toml``
-   * - C1 and C2, nine 63.8 um units
-     - 38,466
+   * - C1 and C2, nine 63.7 um units
+     - 38,345
      - estimated
    * - Bias distributor and vag driver
      - 9,378
@@ -436,10 +436,10 @@ for MOS, 1.3 for the MOS capacitor of the quiet tap, 2.0 for resistors and 1.05 
      - 150
      - estimated
    * - Blocks side by side
-     - 71,043
+     - 70,923
      -
    * - Macro, bias distributor and DACs under the MIM array
-     - 53,152
+     - 53,032
      - budget 65,000
 
 The bias distributor and the DACs are static and can be wired on Metal1 to Metal4, so they are placed under

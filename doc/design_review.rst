@@ -197,7 +197,7 @@ Review of the signed-off macro
 
 The first signed-off macro met every locked row on the extracted core. Its review worked single benches at
 single corners on the clean-clone run of commit 021b15c and found the cases below. The fixes are carried by
-the revision for area and current, and unless a run is named, the figures come from the signoff run of commit 67a75e6 (2026-12-25), whose whole-filter benches simulate the extracted core.
+the revision for area and current, and unless a run is named, the figures come from the signoff run of commit 7cf8618 (2026-12-25), whose whole-filter benches simulate the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ the revision for area and current, and unless a run is named, the figures come f
      - The swing rule of the revision (n Vx at most Vov/2 at the lowest trimmed Ib), identical conveyors
        and the PMOS loop devices at 5.5u, which splits the N-P drift between -20 and 70 C. The symmetry
        and class-AB rows are judged at the Ib where Rx meets the trimmed Rx at each corner. THD is
-       -49.1 dB at tt and -40.06 dB at fast_cold, the worst corner, with -53.8, -46.7 and -44.6 dB at
+       -49.1 dB at tt and -40.02 dB at fast_cold, the worst corner, with -53.8, -46.7 and -44.6 dB at
        slow_cold, slow_hot and fast_hot.
      - rows ``thd`` (tt) and ``thd_corners`` (every corner, extracted core), ``cccii_symmetry``,
        ``cccii_ab_share``
@@ -271,7 +271,7 @@ first draft set the swing at N and M to 125 mV, Rx_A to 250 kOhm with Ib near 0.
      - serious
      - n Vx at most Vov/2 at the lowest trimmed Ib. V_N and V_M are near 95 mV, Rx_A is 172 kOhm at
        0.35 uA, and C1 and C2 are six and three 6.1 pF MIM units (36.6 and 18.3 pF, 54.9 pF in all). The
-       weaker half keeps 0.263 of its quiescent current at 0.5 uA peak at fast_cold.
+       weaker half keeps 0.260 of its quiescent current at 0.5 uA peak at fast_cold.
      - row ``cccii_ab_share`` (0.25 at least, every corner at the trimmed Ib); ``thd_corners``
    * - V2
      - A 4 to 1 loop bias closes B's Y window, and a 4 to 1 width puts B's peak X current past its range.
@@ -283,7 +283,7 @@ first draft set the swing at N and M to 125 mV, Rx_A to 250 kOhm with Ib near 0.
    * - V3
      - kA below 1 multiplies every DC and noise current at M by 1/kA on its way to iout.
      - serious
-     - kA stays 1. The untrimmed offset over the 30 samples is -2.2 nA on average with a sigma of 10.0 nA and 21.1 nA at most, inside the offset DAC's
+     - kA stays 1. The untrimmed offset over the 30 samples is -2.25 nA on average with a sigma of 9.99 nA and 21.1 nA at most, inside the offset DAC's
        60.5 nA with five sigma to spare.
      - row ``offset`` (30 samples), stretch row ``offset_untrimmed``; ``noise``
    * - V4
@@ -308,7 +308,7 @@ first draft set the swing at N and M to 125 mV, Rx_A to 250 kOhm with Ib near 0.
 Conveyor figures
 ----------------
 
-Bench ``cccii`` in the signoff run of commit 67a75e6 (2026-12-25), Ib from a source of 1 GOhm and 0.1 pF,
+Bench ``cccii`` in the signoff run of commit 7cf8618 (2026-12-25), Ib from a source of 1 GOhm and 0.1 pF,
 Y and X on 0.435 vdd. The trimmed Ib is the loop bias at which Rx meets the Rx that the trim selects at the
 corner, and the symmetry and class-AB share are read there at 0.5 uA peak. The Y window is read with Ib at
 0.69 uA, the top Rx code. In the whole filter the operating bench reads the Y room of conveyor B at Rx codes
@@ -327,37 +327,37 @@ corner, and the symmetry and class-AB share are read there at 0.5 uA peak. The Y
    * - tt
      - 261.3 / 171.7 / 115.0
      - 0.592
-     - 0.344
+     - 0.342
      - -0.56
-     - 0.419
+     - 0.416
      - 386 / 403
    * - slow_cold
      - 244.4 / 161.2 / 108.1
      - 0.588
-     - 0.363
-     - -0.07
-     - 0.440
+     - 0.361
+     - -0.06
+     - 0.438
      - 188 / 233
    * - slow_hot
      - 289.5 / 190.1 / 127.5
      - 0.591
-     - 0.480
-     - -0.82
-     - 0.543
+     - 0.477
+     - -0.83
+     - 0.541
      - 217 / 226
    * - fast_cold
      - 233.6 / 153.9 / 103.0
      - 0.591
-     - 0.239
-     - +0.61
-     - 0.263
+     - 0.238
+     - +0.62
+     - 0.260
      - 557 / 590
    * - fast_hot
      - 277.3 / 181.7 / 121.6
      - 0.595
-     - 0.317
+     - 0.315
      - -0.95
-     - 0.379
+     - 0.377
      - 586 / 580
 
-The same run gives THD -49.1 dB at tt and an untrimmed offset sigma of 10.0 nA over 30 samples.
+The same run gives THD -49.1 dB at tt and an untrimmed offset sigma of 9.99 nA over 30 samples.

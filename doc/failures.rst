@@ -146,8 +146,8 @@ THD at fast_cold against the symmetry row
         - +0.61 / -0.95
 
    5.5u is kept, the widest that meets the symmetry row at fast_hot with THD at -40 dB or below at fast_cold.
-   The margin at fast_cold is 0.5 dB on the schematic core and 0.06 dB on the extracted core of the final
-   layout (-40.06 dB, signoff run of commit 67a75e6, 2026-12-25). Other loop geometries at the same
+   The margin at fast_cold is 0.5 dB on the schematic core and 0.02 dB on the extracted core of the final
+   layout (-40.02 dB, signoff run of commit 7cf8618, 2026-12-25). Other loop geometries at the same
    W/L (M2, M4 at 4.4u/8u or 6.6u/12u, M1, M3 at 0.96u/8u) moved the spread of the symmetry figure from
    fast_cold to fast_hot by 0.05% at most (bench cccii, 2026-12-25). A wider margin needs a loop whose N-P
    balance drifts much less than 1.6% over temperature, or more Ib at fast_cold, which the 55 pF budget and

@@ -35,7 +35,7 @@ second Z copy within 0.013 um of the centroids of the mirrors that they copy. It
 (14,499 um², 2.82 to 1), and that configuration ends in SIGNOFF PASS with nothing pending (signoff run of
 commit 67a75e6, 2026-12-25).
 
-The filter's table comes from `signoff run signoff/medtrimfilter.toml` on commit 67a75e6 (2026-12-25), which
+The filter's table comes from `signoff run signoff/medtrimfilter.toml` on commit 7cf8618 (2026-12-25), which
 ended in SIGNOFF PASS with every row met, the stretch rows printed and both planted faults caught. Its
 whole-filter benches (trim, function, thd, noise, supply, stability, source, startup, operating, model)
 simulate the core as Magic extracts it from the layout, with its parallel fingers merged into devices with m
@@ -47,28 +47,28 @@ its terms from block runs at the same corner and is compared with one whole-filt
 
 | Row | Limit | Range over the corners | Worst at |
 |---|---|---|---|
-| f0 after trim | 48.5 to 51.5 kHz | 49.61 to 49.87 kHz | fast_cold |
+| f0 after trim | 48.5 to 51.5 kHz | 49.76 to 50.02 kHz | fast_cold |
 | Q | 1.7 to 2.3 | 1.84 to 2.17 | fast_hot |
-| passband gain after trim | -0.5 to 0.5 dB | -0.093 to +0.093 dB | slow_cold |
-| output offset after trim, 30 samples | 3 nA at most | 0.91 nA | tt sample 29 |
-| output offset before trim (reported) | none | mean -2.2 nA, sigma 10.0 nA, 21.1 nA at most | tt, 30 samples |
-| f0, Q and gain after trim, 30 samples | as above | 49.68 to 50.33 kHz, 1.96 to 2.03, -0.102 to +0.102 dB | tt |
+| passband gain after trim | -0.5 to 0.5 dB | -0.087 to +0.099 dB | slow_cold |
+| output offset after trim, 30 samples | 3 nA at most | 1.00 nA | tt sample 8 |
+| output offset before trim (reported) | none | mean -2.25 nA, sigma 9.99 nA, 21.1 nA at most | tt, 30 samples |
+| f0, Q and gain after trim, 30 samples | as above | 49.66 to 50.38 kHz, 1.96 to 2.03, -0.107 to +0.109 dB | tt |
 | THD, 0.5 uA peak at 50 kHz | -40 dB at most | -49.1 dB | tt |
-| THD at the codes found at each corner (thd_corners) | -40 dB at most | -53.8 to -40.06 dB | fast_cold |
+| THD at the codes found at each corner (thd_corners) | -40 dB at most | -53.8 to -40.02 dB | fast_cold |
 | output noise, 1 Hz to 200 kHz (holds the 1 to 200 kHz band) | 2 nA rms at most | 0.66 to 1.15 nA | slow_hot |
 | supply current | 40 uA at most | 6.81 uA | tt |
-| selectivity (function_tt, function) | 15 dB at least | 18.95 to 20.36 dB | slow_cold |
-| ringing decay after a step | 20 dB at least | 59.7 to 68.0 dB | fast_hot |
+| selectivity (function_tt, function) | 15 dB at least | 18.98 to 20.40 dB | slow_cold |
+| ringing decay after a step | 20 dB at least | 59.7 to 67.9 dB | fast_hot |
 | start-up to vag within 1% and iout within 3 nA | 1000 us at most | 183 to 238 us | slow_cold |
 | vag in the whole filter, Rx codes 0 and 63 | 0.42 to 0.45 vdd | 0.435 to 0.443 vdd | slow_cold |
 | Y room of conveyor B below and above vag, Rx codes 0 and 63 | 200 mV at least | 212 mV and 205 mV at least | slow_cold, slow_hot |
-| class-AB share left at 0.5 uA peak and the trimmed Ib (bench cccii, schematic) | 0.25 at least | 0.263 to 0.543 | fast_cold |
+| class-AB share left at 0.5 uA peak and the trimmed Ib (bench cccii, schematic) | 0.25 at least | 0.260 to 0.541 | fast_cold |
 | model f0 against the extracted core | 3% at most | 0.068 to 0.090% | fast_hot |
 | model f0 drift, -20 to 70 C, codes trimmed at 27 C (stretch) | 15% at most | 6.95 to 7.06% | fast_cold |
 | model trim yield, 2000 draws (stretch) | 99% at least | 100% | every corner |
 
 The gain codes found are 3 to 10 of 0 to 15 over the corners and 6 to 7 over the 30 samples, which leaves
-at least three codes on each side. THD at fast_cold, -40.06 dB, has 0.06 dB of margin: the N-P balance of the
+at least three codes on each side. THD at fast_cold, -40.02 dB, has 0.02 dB of margin: the N-P balance of the
 translinear loop drifts by 1.6% from -20 to 70 C, and the loop width that meets the symmetry row at fast_hot
 leaves fast_cold at this figure (`doc/failures.rst`). The mean, sigma and maximum of the untrimmed offset
 are read from the 30 trim runs of that signoff run at offset code 0.
@@ -77,13 +77,13 @@ are read from the 30 trim runs of that signoff run at offset code 0.
 
 | Budget | Limit | Figure | Run |
 |---|---|---|---|
-| supply current at tt, iref not counted | 8 uA at most | 6.81 uA | signoff run of 67a75e6, extracted core |
-| C1 + C2 | 55 pF at most | 54.9 pF, nine units of 6.12 pF at tt | bench cccii (unit), signoff run of 67a75e6 |
-| THD at tt | -45 dB (aim) | -49.1 dB | signoff run of 67a75e6, extracted core |
-| THD at slow_cold, slow_hot, fast_cold, fast_hot | -40 dB at most | -53.8, -46.7, -40.06, -44.6 dB | signoff run of 67a75e6, extracted core |
-| untrimmed offset sigma, 30 samples | 12 nA at most | 10.0 nA | signoff run of 67a75e6, extracted core |
+| supply current at tt, iref not counted | 8 uA at most | 6.81 uA | signoff run of 7cf8618, extracted core |
+| C1 + C2 | 55 pF at most | 54.87 pF, nine units of 6.097 pF at tt | bench cccii (unit), signoff run of 7cf8618 |
+| THD at tt | -45 dB (aim) | -49.1 dB | signoff run of 7cf8618, extracted core |
+| THD at slow_cold, slow_hot, fast_cold, fast_hot | -40 dB at most | -53.8, -46.7, -40.02, -44.6 dB | signoff run of 7cf8618, extracted core |
+| untrimmed offset sigma, 30 samples | 12 nA at most | 9.99 nA | signoff run of 7cf8618, extracted core |
 | core area and aspect | 15,000 um², 3 to 1 | 14,499 um², 2.82 to 1 | signoff run of signoff/core.toml, 67a75e6 |
-| whole macro | 65,000 um² | 53,152 um² estimated | make area, 67a75e6 |
+| whole macro | 65,000 um² | 53,032 um² estimated | make area, 7cf8618 |
 
 ### Supply current by branch
 
@@ -111,7 +111,7 @@ The supply row of the sign-off, on the extracted core with its own trim at tt, r
 `make area` (`bench/area.py`) adds the drawn core from the sign-off's report, C1, C2 and the lead resistor
 from the top-level netlist, and the undrawn blocks from their gate, resistor and MIM areas times a layout
 factor: 3.0 for MOS (the drawn core's box over its gate area), 1.3 for the MOS capacitor of the quiet tap,
-2.0 for resistors and 1.05 for MIM (a 63.8 um unit on a 65.2 um pitch). Run on commit 67a75e6 (2026-12-25):
+2.0 for resistors and 1.05 for MIM (a 63.7 um unit on a 65.1 um pitch). Run on commit 7cf8618 (2026-12-25):
 
 | Block | Gate (um²) | MOS capacitor (um²) | Resistor (um²) | MIM (um²) | Area (um²) | Source |
 |---|---|---|---|---|---|---|
@@ -119,15 +119,15 @@ factor: 3.0 for MOS (the drawn core's box over its gate area), 1.3 for the MOS c
 | Rx DAC | 1,356 | | | | 4,066 | estimated |
 | offset DAC | 1,495 | | | | 4,484 | estimated |
 | core | | | | | 14,499 | drawn, signoff/core.toml |
-| C1 and C2 | | | | 36,634 | 38,466 | estimated |
+| C1 and C2 | | | | 36,519 | 38,345 | estimated |
 | lead resistor | | | 75 | | 150 | estimated |
-| blocks side by side | | | | | 71,043 | |
-| whole macro, bias distributor and DACs under the MIM array | | | | | 53,152 | budget 65,000 |
+| blocks side by side | | | | | 70,923 | |
+| whole macro, bias distributor and DACs under the MIM array | | | | | 53,032 | budget 65,000 |
 
-Side by side the blocks take 71,000 um², over the budget of 0.065 mm². The bias distributor and both DACs
+Side by side the blocks take 70,900 um², over the budget of 0.065 mm². The bias distributor and both DACs
 are static and can be wired on Metal1 to Metal4, so the floorplan puts them under the MIM array, whose
 Metal5 plates sit on vss and shield them. The compensation MIM of the vag driver stays beside the array, and
-the core, which uses Metal5 for its vdd return, sits beside it. The macro is then estimated at 53,200 um².
+the core, which uses Metal5 for its vdd return, sits beside it. The macro is then estimated at 53,000 um².
 The blocks outside the core are not drawn yet, so this figure is an estimate until they are.
 
 ## Use
