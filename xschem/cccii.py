@@ -27,7 +27,7 @@ for column in (BIAS, COPY, LOOP, FOLLOW, OUT):
 # Each NMOS Ib device is a series pair, an effective L of 12u, because conveyor B's Y current (source minus
 # sink) reaches the output offset one to one. The PMOS Ib devices MB3 and MB4 are 96u/6u, the gate area of
 # a 48u/12u pair at half its Vdsat: as a stack MB4 was in triode at the top Rx code at 3.0 V (gn 89 mV under
-# vdd at slow_cold), and the Y window above vag fell to 184 mV.
+# vdd at slow_cold), and the Y room above vag fell to 184 mV at slow_hot.
 # Without the cascode MB2 ran 2 V above MB0 in drain voltage, and Y took the 1.25% excess of the PMOS copy.
 # Its gate sits one diode above MB0 and not on Y: with the gate on Y the conveyor latched with Y low and
 # sinking Ib, because Y of A is fed through the megohms of the quiet tap.
@@ -74,7 +74,7 @@ cell.mos("pmos", "MB4", ["gn", "pb", "vdd", "vdd"], LOOP, P1,
          note="plain Ib source, no cascode: drives a 1/gm node", w="96u", l="6u", ng="12")
 
 cell.mos("nmos", "M1", ["gn", "gn", "y", "vss"], LOOP, L1, gate="right", bulk="label",
-         note="Rx 169k at 0.35 uA: wider grows C1 and C2, narrower closes the Y window", w="1.2u", l="10u")
+         note="Rx 172k at 0.35 uA: wider grows C1 and C2, narrower closes the Y window", w="1.2u", l="10u")
 cell.mos("pmos", "M2", ["gp", "gp", "y", "y"], LOOP, L2, gate="right",
          note="well on source; 4.6 times M1 splits the N-P imbalance between -20 and 70 C", w="5.5u", l="10u")
 cell.wire("gn", (LOOP, P1 + 30), (LOOP, L1 - 30))
